@@ -1,0 +1,90 @@
+* Ramflat loop gain by Tian's method, probe in series with the drain of M_core
+.include ../cells/ramflat.spice
+
+* The macro's own wiring is repeated here, with the probe between the mirror's vref
+* port (the drain of M_core) and the VREF net, because every loop of the amplifier
+* (the core feedback and the Miller path) passes through that drain.
+xenable en en_int enb_int vdd 0 enable_buffer
+xcore vref vbg a_hi a_lo b_hi b_lo sense_a sense_b pgate out_b tail 0 bgr_core
+xtrim a_hi a_lo b_hi b_lo sense_a sense_b trim0 trim1 trim2 trim3 trim4 trim5 vref vdd 0 trim_ladder
+xamp pgate out_b tail vref nbias en_int vdd 0 error_amp
+xmirror pgate drain nbias pref en_int enb_int vdd 0 bias_mirror
+xstartup vref pgate en_int vdd 0 startup
+xpgood vref pref nbias en_int pgood vdd 0 pgood
+cwire_vref vref 0 45f
+cwire_pgate pgate 0 15f
+cwire_en en_int 0 40f
+cwire_enb enb_int 0 40f
+cwire_sense_a sense_a 0 8f
+cwire_sense_b sense_b 0 8f
+cwire_nbias nbias 0 20f
+cwire_pref pref 0 15f
+cwire_pgood pgood 0 30f
+
+* probe
+vprobe drain vref dc 0 ac 1
+iprobe 0 drain dc 0 ac 0
+
+* next-stage loads and pin drives, code given by the row's trim parameter
+.param code=32
+cload vref 0 10p
+cpgood pgood 0 20f
+vdd vdd 0 dc {vdd}
+ven en_drive 0 dc {vdd}
+ren en_drive en 1k
+vtrim0 trim0_drive 0 dc {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vtrim1 trim1_drive 0 dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim2 trim2_drive 0 dc {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim3 trim3_drive 0 dc {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vtrim4 trim4_drive 0 dc {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vtrim5 trim5_drive 0 dc {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
+rtrim3 trim3_drive trim3 1k
+rtrim4 trim4_drive trim4 1k
+rtrim5 trim5_drive trim5 1k
+
+.control
+set num_threads=1
+op
+let vref_op_v = v(vref)
+echo "vref_op_v = $&vref_op_v"
+let tail_vds_v = v(tail)
+echo "tail_vds_v = $&tail_vds_v"
+let pair_vds_a_v = v(pgate) - v(tail)
+let pair_vds_b_v = v(out_b) - v(tail)
+echo "pair_vds_a_v = $&pair_vds_a_v"
+echo "pair_vds_b_v = $&pair_vds_b_v"
+
+* voltage injection
+ac dec 40 1 100meg
+let tv = -v(drain) / v(vref)
+
+* current injection
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 1 100meg
+let ti = (1 - i(vprobe)) / i(vprobe)
+
+* Middlebrook's combination of the two
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac dc_gain_db find loop_db at=1
+meas ac unity_hz when loop_db=0 fall=1
+meas ac phase_at_unity find loop_deg when loop_db=0 fall=1
+let unity_mhz = unity_hz / 1e6
+
+* Positive feedback at DC, or no crossing, gives no margin at all.
+let dc_phase = loop_deg[0]
+if (real(loop[0]) gt 0)
+  let pm_deg = 180 + phase_at_unity
+else
+  let pm_deg = -180
+end
+echo "unity_mhz = $&unity_mhz"
+echo "dc_phase_deg = $&dc_phase"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,67 @@
+* Ramflat start-up from a VDD ramp with EN tied high, against the enabled operating point
+.include ../cells/ramflat.spice
+.include dut.spice
+.param ramp=10u
+.csparam supply_level={vdd}
+.csparam ramp_time={ramp}
+
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+ven en_drive 0 pwl(0 0 {ramp} {vdd})
+vtrim0 trim0_drive 0 dc 0
+vtrim1 trim1_drive 0 dc 0
+vtrim2 trim2_drive 0 dc 0
+vtrim3 trim3_drive 0 dc 0
+vtrim4 trim4_drive 0 dc 0
+vtrim5 trim5_drive 0 pwl(0 0 {ramp} {vdd})
+
+.save v(vdd) v(vref) v(pgood)
+
+.control
+set num_threads=1
+
+* enabled operating point of the same circuit at the full supply
+alter @vdd[pwl] = [ 0 $&supply_level 1 $&supply_level ]
+alter @ven[pwl] = [ 0 $&supply_level 1 $&supply_level ]
+alter @vtrim5[pwl] = [ 0 $&supply_level 1 $&supply_level ]
+op
+let vref_op_v = v(vref)
+echo "vref_op_v = $&vref_op_v"
+set vref_op = "$&vref_op_v"
+
+* the ramp
+alter @vdd[pwl] = [ 0 0 $&ramp_time $&supply_level ]
+alter @ven[pwl] = [ 0 0 $&ramp_time $&supply_level ]
+alter @vtrim5[pwl] = [ 0 0 $&ramp_time $&supply_level ]
+let stop_time = ramp_time + 40u
+let step_limit = 50n
+tran 10n $&stop_time 0 $&step_limit
+let vref_op_v = $vref_op
+let stop_time = ramp_time + 40u
+let vref_end = v(vref)[length(v(vref)) - 1]
+let final_time = ramp_time + 20u
+meas tran vref_final find v(vref) at=$&final_time
+
+* settle: the last sample outside 1% of the operating point
+let outside = abs(v(vref) - vref_op_v) gt (0.01 * vref_op_v)
+let last_outside = vecmax(outside * time)
+let final_error = abs(vref_final - vref_op_v) / vref_op_v * 100
+
+* A run that ends outside the trim window, or an operating point outside it, fails in full.
+let in_window = (vref_end gt 1.152) and (vref_end lt 1.248) and (vref_op_v gt 1.152) and (vref_op_v lt 1.248)
+if in_window
+  let settle_us = last_outside * 1e6
+  let final_error_pct = final_error
+else
+  let settle_us = stop_time * 1e6
+  let final_error_pct = 100
+end
+echo "settle_us = $&settle_us"
+echo "final_error_pct = $&final_error_pct"
+
+* largest VREF error while PGOOD reads high during the ramp
+let pgood_high = (v(pgood) gt (0.5 * v(vdd))) and (v(vdd) gt 0.5)
+let error_pct = pgood_high * abs(v(vref) - vref_op_v) / vref_op_v * 100
+let pgood_vref_error_pct = vecmax(error_pct)
+echo "pgood_vref_error_pct = $&pgood_vref_error_pct"
+.endc
+.end
