@@ -1,15 +1,16 @@
-* Ramflat loop gain by Tian's method, probe in series with the drain of M_core
+* Ramflat loop gain by Tian's method, at the core's input and at the drain of M_core
 .include ../cells/ramflat.spice
 
-* The macro's own wiring is repeated here, with the probe between the mirror's vref
-* port (the drain of M_core) and the VREF net, because every loop of the amplifier
-* (the core feedback and the Miller path) passes through that drain.
+* The macro's own wiring is repeated here with two probes. The main probe sits between
+* the VREF net and the core's vref pin, so it breaks the core feedback alone and leaves
+* the Miller loop closed. The inner probe sits at the drain of M_core, which every loop
+* passes through, and shows the Miller loop around M_core.
 xenable en en_int enb_int vdd 0 enable_buffer
-xcore vref vbg a_hi a_lo b_hi b_lo sense_a sense_b pgate out_b tail 0 bgr_core
+xcore core_in vbg a_hi a_lo b_hi b_lo sense_a sense_b pgate out_b tail 0 bgr_core
 xtrim a_hi a_lo b_hi b_lo sense_a sense_b trim0 trim1 trim2 trim3 trim4 trim5 vref vdd 0 trim_ladder
 xamp pgate out_b tail vref nbias en_int vdd 0 error_amp
 xmirror pgate drain nbias pref en_int enb_int vdd 0 bias_mirror
-xstartup vref pgate en_int vdd 0 startup
+xstartup vref pgate out_b en_int vdd 0 startup
 xpgood vref pref nbias en_int pgood vdd 0 pgood
 cwire_vref vref 0 45f
 cwire_pgate pgate 0 15f
@@ -21,9 +22,11 @@ cwire_nbias nbias 0 20f
 cwire_pref pref 0 15f
 cwire_pgood pgood 0 30f
 
-* probe
-vprobe drain vref dc 0 ac 1
-iprobe 0 drain dc 0 ac 0
+* probes, each a series voltage source and a shunt current source
+vmain vref core_in dc 0 ac 0
+imain 0 vref dc 0 ac 0
+vinner drain vref dc 0 ac 0
+iinner 0 drain dc 0 ac 0
 
 * next-stage loads and pin drives, code given by the row's trim parameter
 .param code=32
@@ -57,17 +60,14 @@ let pair_vds_b_v = v(out_b) - v(tail)
 echo "pair_vds_a_v = $&pair_vds_a_v"
 echo "pair_vds_b_v = $&pair_vds_b_v"
 
-* voltage injection
+* main loop: voltage injection, then current injection
+alter vmain acmag = 1
 ac dec 40 1 100meg
-let tv = -v(drain) / v(vref)
-
-* current injection
-alter vprobe acmag = 0
-alter iprobe acmag = 1
+let tv = -v(vref) / v(core_in)
+alter vmain acmag = 0
+alter imain acmag = 1
 ac dec 40 1 100meg
-let ti = (1 - i(vprobe)) / i(vprobe)
-
-* Middlebrook's combination of the two
+let ti = (1 - i(vmain)) / i(vmain)
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
@@ -75,16 +75,37 @@ meas ac dc_gain_db find loop_db at=1
 meas ac unity_hz when loop_db=0 fall=1
 meas ac phase_at_unity find loop_deg when loop_db=0 fall=1
 let unity_mhz = unity_hz / 1e6
+let dc_phase_deg = loop_deg[0]
 
-* Positive feedback at DC, or no crossing, gives no margin at all.
-let dc_phase = loop_deg[0]
-if (real(loop[0]) gt 0)
+* Positive feedback at DC gives no margin at all.
+if real(loop[0]) gt 0
   let pm_deg = 180 + phase_at_unity
 else
   let pm_deg = -180
 end
 echo "unity_mhz = $&unity_mhz"
-echo "dc_phase_deg = $&dc_phase"
+echo "dc_phase_deg = $&dc_phase_deg"
 echo "pm_deg = $&pm_deg"
+
+* inner loop at the drain of M_core
+alter imain acmag = 0
+alter vinner acmag = 1
+ac dec 40 1 100meg
+let tv = -v(drain) / v(vref)
+alter vinner acmag = 0
+alter iinner acmag = 1
+ac dec 40 1 100meg
+let ti = (1 - i(vinner)) / i(vinner)
+let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac inner_unity_hz when loop_db=0 fall=1
+meas ac inner_phase_at_unity find loop_deg when loop_db=0 fall=1
+if real(loop[0]) gt 0
+  let pm_inner_deg = 180 + inner_phase_at_unity
+else
+  let pm_inner_deg = -180
+end
+echo "pm_inner_deg = $&pm_inner_deg"
 .endc
 .end

@@ -19,7 +19,7 @@ xtrim a_hi a_lo b_hi b_lo sense_a sense_b trim0 trim1 trim2 trim3 trim4 trim5 vr
 * amplifier, mirror and start-up
 xamp pgate out_b tail vref nbias en_int vdd vss error_amp
 xmirror pgate vref nbias pref en_int enb_int vdd vss bias_mirror
-xstartup vref pgate en_int vdd vss startup
+xstartup vref pgate out_b en_int vdd vss startup
 
 * power-good
 xpgood vref pref nbias en_int pgood vdd vss pgood

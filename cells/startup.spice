@@ -1,0 +1,37 @@
+* Start-up for the Ramflat reference
+
+* While VREF is below the sense threshold, kick pulls pgate down and ties it to the
+* load diode on out_b. The tie makes M_core a plain mirror of the diode, so VREF
+* comes up near its operating current and the amplifier takes over without the
+* overshoot of a bare pgate pull-down. Once VREF passes the threshold every device
+* here is off.
+
+.subckt startup vref pgate out_b en vdd vss
+
+* sense inverter
+* The load pfets have their gates on VSS, so the threshold is an nfet VGS against a
+* fixed current, 0.81 V at ss_cold to 0.88 V at ff_hot. A VREF-gated pfet would put
+* it near 0.6 V at ss_cold, below the 0.72 V the amplifier needs there before the
+* pnps give it any input. Four L=10 pfets in series replace one long device because
+* W=0.42 L=20 fails the BSIM parameter check at ss. They draw 0.15 to 0.4 uA once
+* VREF is up.
+xload_1 load_1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_2 load_2 vss load_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_3 load_3 vss load_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_4 kick vss load_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense kick vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pgate pull-down
+* The kick switch is short so the kick node stays light, and the L=10 device on
+* EN limits the pull to 3.8 to 4.9 uA.
+xpull pgate kick pull vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlimit pull en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pgate to load diode
+* Without the tie, pgate (2 pF) outruns out_b (6 pF), M_core turns on before the load
+* mirror has any current, and VREF overshoots to VDD. The tie is lvt because its
+* source sits near 1.17 V at ff_hot, where a standard nfet with kick at VDD barely
+* conducts. It is wide enough to stay well under the diode's 30 kOhm.
+xtie pgate kick out_b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.ends startup
