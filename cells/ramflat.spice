@@ -1,11 +1,5 @@
 * Ramflat top: the leaf blocks wired as the macro
-.include bgr_core.spice
-.include trim_ladder.spice
-.include error_amp.spice
-.include bias_mirror.spice
-.include startup.spice
-.include pgood.spice
-.include enable_buffer.spice
+* The leaf cells come from their own files (cells/*.spice), included beside this one.
 
 .subckt ramflat vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 vref pgood
 

@@ -107,45 +107,52 @@ class FakeSession:
 
     def __init__(self, offset_mv, step_mv=1.5, curvature=-2e-7, vector_length=None):
         self.offset, self.step, self.curvature = offset_mv * 1e-3, step_mv * 1e-3, curvature
-        self.levels, self.sweep, self.vector_length = {}, [27.0], vector_length
+        self.code, self.temperature, self.points, self.vector_length = 32, 27.0, [], vector_length
 
     def command(self, text):
-        if match := re.fullmatch(r"alter vtrim(\d) dc = (\S+)", text):
-            self.levels[int(match[1])] = float(match[2])
-        elif match := re.fullmatch(r"dc temp (\S+) (\S+) (\S+)", text):
-            start, stop, step = map(float, match.groups())
-            self.sweep = [start + step * index for index in range(int(round((stop - start) / step)) + 1)]
+        if match := re.fullmatch(r"alter vcode dc = (\d+)", text):
+            self.code = int(match[1])
+        elif match := re.fullmatch(r"option temp = (\S+)", text):
+            self.temperature = float(match[1])
+        elif text == "op":
+            self.points = [(self.code, self.temperature)]
+        elif match := re.fullmatch(r"dc (vcode|temp) (\S+) (\S+) (\S+)", text):
+            start, stop, step = map(float, match.groups()[1:])
+            values = [start + step * index for index in range(int(round((stop - start) / step)) + 1)]
+            if match[1] == "vcode":
+                self.points = [(int(value), self.temperature) for value in values]
+            else:
+                self.points = [(self.code, value) for value in values]
         else:
             raise AssertionError(f"unexpected command {text}")
         return []
 
     def vector(self, name):
         assert name == "v(vref)"
-        code = sum(1 << bit for bit, level in self.levels.items() if level > 0.9)
-        values = [1.2 + self.offset + self.step * (code - 32) + self.curvature * (temp - 27) ** 2 for temp in self.sweep]
+        values = [1.2 + self.offset + self.step * (code - 32) + self.curvature * (temp - 27) ** 2 for code, temp in self.points]
         return values[: self.vector_length] if self.vector_length is not None else values
 
 
 class Procedure(unittest.TestCase):
     def test_figures_of_a_linear_part(self):
-        figures = procedure.trim(FakeSession(offset_mv=22.0), 1.8, LINEAR_LAW)
+        figures = procedure.trim(FakeSession(offset_mv=22.0), LINEAR_LAW)
         self.assertAlmostEqual(figures["untrimmed_error_mv"], 22.0, places=6)
         self.assertEqual(figures["trim_code"], 17)
         self.assertAlmostEqual(figures["trimmed_error_mv"], 0.5, places=6)
         self.assertAlmostEqual(figures["min_step_mv"], 1.5, places=6)
         self.assertAlmostEqual(figures["range_low_mv"], -48.0, places=6)
         self.assertAlmostEqual(figures["range_high_mv"], 46.5, places=6)
-        # parabola: highest at 25 C (the sweep has no 27), lowest at 125 C, over 165 C and 1.1995 V
-        self.assertAlmostEqual(figures["tc_ppm"], 2e-7 * (98 ** 2 - 2 ** 2) / (1.1995 * 165) * 1e6, places=6)
+        # parabola: highest at 26 C (the sweep has no 27), lowest at 125 C, over 165 C and 1.1995 V
+        self.assertAlmostEqual(figures["tc_ppm"], 2e-7 * (98 ** 2 - 1 ** 2) / (1.1995 * 165) * 1e6, places=6)
 
     def test_a_low_part_trims_upwards(self):
-        figures = procedure.trim(FakeSession(offset_mv=-31.0), 1.8, LINEAR_LAW)
+        figures = procedure.trim(FakeSession(offset_mv=-31.0), LINEAR_LAW)
         self.assertAlmostEqual(figures["untrimmed_error_mv"], -31.0, places=6)
         self.assertEqual(figures["trim_code"], 53)
 
     def test_a_short_sweep_from_ngspice_fails(self):
         with self.assertRaises(arithmetic.BadReading):
-            procedure.trim(FakeSession(offset_mv=0.0, vector_length=1), 1.8, LINEAR_LAW)
+            procedure.trim(FakeSession(offset_mv=0.0, vector_length=1), LINEAR_LAW)
 
 
 class NgspiceSession(unittest.TestCase):

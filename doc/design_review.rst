@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design by working concrete cases through it at the
+worst corner, and read a second time against the specification. Each finding
+below gives its failing case, how bad it was, what the design does about it and
+the test or run that covers it. No limit of the specification was eased.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR1
+     - At tt a VREF step moves tap B by 0.50 and tap A by 0.43 of the step, so
+       the planned wiring gave positive feedback and VREF latched at a rail.
+     - blocks the function rows
+     - sense_b drives the pair device on the load mirror's diode side (out_b),
+       sense_a the device on pgate.
+     - loop bench at every corner (``phase_margin`` and its DC phase), function
+       rows
+   * - DR2
+     - Curvature cancellation fixes R_A/R1 and puts the zero-slope point near
+       1.16 to 1.19 V. Trimming the PTAT gain up to 1.200 V adds 35 to
+       130 ppm/C.
+     - blocks ``tc_typical``, ``tc_corners``
+     - TC-free res_high_po scale R_g (VREF to vbg) and R_h (vbg to VSS), fitted
+       together with the split.
+     - trim bench at three corners (``tc_typical``, ``tc_corners``)
+   * - DR3
+     - 64 segments of R_A give 110 to 130 mV a code, and 1.5 mV needs 25 ohm of
+       tap travel, less than one res_high_po head.
+     - blocks ``trimmed_error``
+     - voltage-domain trim: a 1.4 kohm section of each upper resistor shunted by
+       a 64-unit string, tree on string A, string B read at its middle, one step
+       law for the trim procedure and the model.
+     - trim bench code sweep at three corners (``trim_monotonic``,
+       ``trimmed_error``)
+   * - DR4
+     - At ss_cold the tap sits near 0.98 V on a 1.62 V supply, so regular-Vt
+       transmission gates are 50 kohm to megohms, and a slower sense_a raises
+       the loop gain up to six times.
+     - blocks ``phase_margin``, ``startup_settle``
+     - nfet_01v8_lvt and pfet_01v8_lvt gates, wells on VREF, an identical chain of
+       six always-on gates in sense_b.
+     - loop bench at every corner, and at ss_cold with TRIM 0, 32 and 63 outside
+       CI
+   * - DR5
+     - At ss_cold pfet_01v8 loads put pgate near 0.44 V, so a narrow load or a
+       high tap leaves the pair or the tail no V_DS.
+     - risks PSRR, TC and trim at ss_cold
+     - loads matched in kind to M_core, taps at most 0.92 V at -40 C.
+     - loop bench prints the pair and tail V_DS at each corner
+   * - DR6
+     - A core stuck at zero current, or parked at the start-up trip, settles to
+       itself and passes a start-up row measured against its own last sample.
+     - risks the zero-current clause
+     - start-up measured against the enabled operating point, with the run
+       length or 100% when VREF ends outside 1.152 to 1.248 V; EN raised with
+       VDD present in the function bench.
+     - startup bench (``startup_settle``, ``startup_no_stall``), function bench;
+       the planted fault that removes the pull-down is not built yet
+   * - DR7
+     - A trip on V_BE alone sits at 0.83 V of VREF at ss_cold and 0.54 V at
+       ff_hot, so PGOOD either never asserts at ss_cold or trips at 63% of VREF
+       at ff_hot.
+     - blocks ``pgood_on`` at ss_cold
+     - reference leg: a pgate mirror copy into res_high_po over a spare pnp, trip
+       near 90% of it with hysteresis.
+     - function bench at code 32 and code 0 at every corner (``pgood_on``)
+   * - DR8
+     - With 300 um2 pair devices the offset is 0.33 mV, which after the gain of
+       13 and a one-point trim leaves about 28 ppm/C on the worst of 30 seeds.
+     - fails ``tc_mismatch`` (stretch)
+     - pair at least 1000 um2 a side, loads at least 800 um2.
+     - trim bench over 30 seeds (``tc_mismatch``)
+   * - DR9
+     - The pair's flicker noise with 300 um2 devices gives 35 to 46 uV rms at
+       VREF from 0.1 to 10 Hz.
+     - fails ``noise_0p1_10hz`` (stretch)
+     - DR8's sizes; the kit's resistors carry no 1/f term, which the datasheet
+       states.
+     - noise bench (``noise_0p1_10hz``)
+   * - DR10
+     - At ss_cold the core loads VREF with about 56 kohm, so the loop gain is
+       near 49 dB and PSRR at 1 kHz is only 20 log(f_u / 1 kHz).
+     - risks ``psrr_1khz``, ``phase_margin``
+     - unity gain 0.25 to 0.5 MHz at every corner, DC loop gain at least 45 dB,
+       each sense path's RC at most 130 ns.
+     - loop and psrr benches at every corner
+   * - DR11
+     - With EN low at ff_hot, eight short always-on gates leak about 30 nA each.
+     - risks ``disabled_current``
+     - every gate that stays powered is long-channel at minimum width or sits on
+       an EN-switched rail.
+     - supply bench with EN low at TRIM 0 and 63 at every corner
+       (``disabled_current``)
