@@ -2,10 +2,10 @@
 
 * transmission gate, well on vref
 .subckt trim_gate a b on off vref vss
-* The pfet carries the gate at ss_cold, where a 0.92 V tap leaves the nfet nearly off, and gives 2.3 kohm there.
-* The 0.6 um nfet is sized so that its junction leakage cancels the pfet's at 125 C (18 and 21 pA).
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xp a off b vref sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* The pfet carries the gate at ss_cold, where a 0.92 V tap leaves the nfet nearly off, and gives 1.8 kohm there.
+* The 1 um nfet is sized so that its junction leakage cancels the pfet's at 125 C (27 and 26 pA).
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp a off b vref sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
 .ends trim_gate
 
 * 2:1 mux, in0 while sel is low
