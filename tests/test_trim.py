@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from trim import arithmetic, procedure  # noqa: E402
+from trim import arithmetic, procedure, step_law  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -135,7 +135,7 @@ class FakeSession:
 
 class Procedure(unittest.TestCase):
     def test_figures_of_a_linear_part(self):
-        figures = procedure.trim(FakeSession(offset_mv=22.0), LINEAR_LAW)
+        figures = procedure.trim(FakeSession(offset_mv=22.0), lambda error: LINEAR_LAW)
         self.assertAlmostEqual(figures["untrimmed_error_mv"], 22.0, places=6)
         self.assertEqual(figures["trim_code"], 17)
         self.assertAlmostEqual(figures["trimmed_error_mv"], 0.5, places=6)
@@ -146,13 +146,37 @@ class Procedure(unittest.TestCase):
         self.assertAlmostEqual(figures["tc_ppm"], 2e-7 * (98 ** 2 - 1 ** 2) / (1.1995 * 165) * 1e6, places=6)
 
     def test_a_low_part_trims_upwards(self):
-        figures = procedure.trim(FakeSession(offset_mv=-31.0), LINEAR_LAW)
+        figures = procedure.trim(FakeSession(offset_mv=-31.0), lambda error: LINEAR_LAW)
         self.assertAlmostEqual(figures["untrimmed_error_mv"], -31.0, places=6)
         self.assertEqual(figures["trim_code"], 53)
 
     def test_a_short_sweep_from_ngspice_fails(self):
         with self.assertRaises(arithmetic.BadReading):
-            procedure.trim(FakeSession(offset_mv=0.0, vector_length=1), LINEAR_LAW)
+            procedure.trim(FakeSession(offset_mv=0.0, vector_length=1), lambda error: LINEAR_LAW)
+
+
+class StepLaw(unittest.TestCase):
+    def test_no_error_gives_the_designed_1p5_mv_step(self):
+        law = step_law.law_mv(0.0)
+        self.assertEqual(law[32], 0.0)
+        self.assertAlmostEqual(law[33], 1.5, places=9)
+        self.assertAlmostEqual(law[0], -48.0, places=9)
+
+    def test_a_high_reading_widens_the_step_and_a_low_one_narrows_it(self):
+        # 24.39 mV of error is 10 % of step at a slope of 0.0041 per mV
+        self.assertAlmostEqual(step_law.law_mv(24.39)[33], 1.65, places=3)
+        self.assertAlmostEqual(step_law.law_mv(-24.39)[33], 1.35, places=3)
+
+    def test_the_procedure_hands_the_reading_error_in_mv_to_the_law(self):
+        seen = []
+
+        def law(error_mv):
+            seen.append(error_mv)
+            return LINEAR_LAW
+
+        procedure.trim(FakeSession(offset_mv=22.0), law)
+        self.assertEqual(len(seen), 1)
+        self.assertAlmostEqual(seen[0], 22.0, places=6)
 
 
 class NgspiceSession(unittest.TestCase):

@@ -53,11 +53,14 @@ def vref_at_code(session, code):
     return arithmetic.finite(session.vector("v(vref)"), 1, "VREF from ngspice")[0]
 
 
-def trim(session, law_mv):
-    """Figures of one part: the reading, the code, the check, the code sweep and the TC."""
+def trim(session, law):
+    """Figures of one part: the reading, the code, the check, the code sweep and the TC.
+
+    law(error_mv) gives the designed VREF change from code 32 for every code.
+    """
     reading = vref_at_code(session, arithmetic.MIDDLE)
 
-    code = arithmetic.code_for(reading, law_mv)
+    code = arithmetic.code_for(reading, law((reading - arithmetic.TARGET_V) * 1e3))
     trimmed = vref_at_code(session, code)
     by_code = sweep(session, "vcode", 0, arithmetic.CODES - 1, 1, "VREF against code")
     steps = arithmetic.steps_mv(by_code)
@@ -96,7 +99,7 @@ def main():
         for setting in ("set num_threads=1", "set ngbehavior=hsa"):
             session.command(setting)
         session.command(f"source {deck}")
-        figures = trim(session, step_law.LAW_MV)
+        figures = trim(session, step_law.law_mv)
     except (SimulationError, arithmetic.BadReading) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
