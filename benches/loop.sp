@@ -10,8 +10,8 @@ xcore core_in vbg a_hi a_lo b_hi b_lo sense_a sense_b pgate out_b tail 0 bgr_cor
 xtrim a_hi a_lo b_hi b_lo sense_a sense_b trim0 trim1 trim2 trim3 trim4 trim5 vref vdd 0 trim_ladder
 xamp pgate out_b tail vref nbias en_int vdd 0 error_amp
 xmirror pgate drain nbias pref en_int enb_int vdd 0 bias_mirror
-xstartup vref pgate out_b en_int vdd 0 startup
-xpgood vref pref nbias en_int pgood vdd 0 pgood
+xstartup vref pgate out_b kick en_int vdd 0 startup
+xpgood vref pref nbias kick en_int pgood vdd 0 pgood
 cwire_vref vref 0 45f
 cwire_pgate pgate 0 15f
 cwire_en en_int 0 40f
@@ -21,6 +21,7 @@ cwire_sense_b sense_b 0 8f
 cwire_nbias nbias 0 20f
 cwire_pref pref 0 15f
 cwire_pgood pgood 0 30f
+cwire_kick kick 0 20f
 
 * probes, each a series voltage source and a shunt current source
 vmain vref core_in dc 0 ac 0

@@ -2,6 +2,9 @@
 .include ../cells/ramflat.spice
 .include dut.spice
 .param ramp=10u
+* input offset of the pair, as a threshold shift of its A side (0 in the specification's rows)
+.param vos=0
+.csparam pair_offset={vos}
 .csparam supply_level={vdd}
 .csparam ramp_time={ramp}
 
@@ -18,6 +21,20 @@ vtrim5 trim5_drive 0 pwl(0 0 {ramp} {vdd})
 
 .control
 set num_threads=1
+
+* input offset: each of the four A fingers gets the same threshold shift
+if pair_offset ne 0
+  let shifted = @m.xdut.xcore.xma1.msky130_fd_pr__nfet_01v8[delvto] + pair_offset
+  alter @m.xdut.xcore.xma1.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+  let shifted = @m.xdut.xcore.xma2.msky130_fd_pr__nfet_01v8[delvto] + pair_offset
+  alter @m.xdut.xcore.xma2.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+  let shifted = @m.xdut.xcore.xma3.msky130_fd_pr__nfet_01v8[delvto] + pair_offset
+  alter @m.xdut.xcore.xma3.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+  let shifted = @m.xdut.xcore.xma4.msky130_fd_pr__nfet_01v8[delvto] + pair_offset
+  alter @m.xdut.xcore.xma4.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+  let check = @m.xdut.xcore.xma4.msky130_fd_pr__nfet_01v8[delvto]
+  echo "pair delvto now $&check"
+end
 
 * enabled operating point of the same circuit at the full supply
 alter @vdd[pwl] = [ 0 $&supply_level 1 $&supply_level ]

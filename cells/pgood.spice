@@ -1,6 +1,6 @@
 * Power-good detector for the Ramflat reference
 
-.subckt pgood vref pref nbias en pgood vdd vss
+.subckt pgood vref pref nbias kick en pgood vdd vss
 
 * enable complement
 * long and minimum width
@@ -105,6 +105,12 @@ xleg_off leg_low en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 xgood_level good_mid vref_low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgood_room good_low headroom_low good_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgood_leg good leg_low good_low vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Start-up kick. At low VDD the bias is not up, every comparator tail is starved and
+* leakage at 125 C pulls their outputs low, which reads as a pass: at ff_hot PGOOD rose
+* with VREF at 0 V and VDD near 0.55 V. The start-up's kick node is high until VREF
+* passes the start-up threshold and needs no bias, so it clears good. 1 um wide so that
+* it beats the three series 2 um pfets on a kick node as low as VDD.
+xgood_kick good kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * one sink unit
 xgood_sink good nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Clears good while disabled, so a charge left from the last enable cannot glitch

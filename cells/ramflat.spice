@@ -13,10 +13,10 @@ xtrim a_hi a_lo b_hi b_lo sense_a sense_b trim0 trim1 trim2 trim3 trim4 trim5 vr
 * amplifier, mirror and start-up
 xamp pgate out_b tail vref nbias en_int vdd vss error_amp
 xmirror pgate vref nbias pref en_int enb_int vdd vss bias_mirror
-xstartup vref pgate out_b en_int vdd vss startup
+xstartup vref pgate out_b kick en_int vdd vss startup
 
 * power-good
-xpgood vref pref nbias en_int pgood vdd vss pgood
+xpgood vref pref nbias kick en_int pgood vdd vss pgood
 
 * estimated wire loads
 * Lengths are from the planned floorplan: VREF crosses the macro to its pin (about 300 um
@@ -31,4 +31,5 @@ cwire_sense_b sense_b vss 8f
 cwire_nbias nbias vss 20f
 cwire_pref pref vss 15f
 cwire_pgood pgood vss 30f
+cwire_kick kick vss 20f
 .ends ramflat

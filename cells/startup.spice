@@ -6,7 +6,9 @@
 * overshoot of a bare pgate pull-down. Once VREF passes the threshold every device
 * here is off.
 
-.subckt startup vref pgate out_b en vdd vss
+* kick is also an output: pgood holds PGOOD low while it is high.
+
+.subckt startup vref pgate out_b kick en vdd vss
 
 * sense inverter
 * The load pfets have their gates on VSS, so the threshold is an nfet VGS against a

@@ -179,6 +179,29 @@ class StepLaw(unittest.TestCase):
         self.assertAlmostEqual(seen[0], 22.0, places=6)
 
 
+class SheetSkew(unittest.TestCase):
+    def test_poly_high_sets_poly_up_and_diffusion_down(self):
+        lines = procedure.skew_overrides("1")
+        self.assertEqual(len(lines), 3)
+        self.assertIn("sw_sky130_fd_pr__res_high_po_rs = {370.0}", lines[0])
+        self.assertIn("sw_poly_head_res = {1.125}", lines[1])
+        self.assertIn("sw_rdn = {108.0}", lines[2])
+
+    def test_poly_low_is_the_reverse(self):
+        lines = procedure.skew_overrides("-1")
+        self.assertIn("{277.0}", lines[0])
+        self.assertIn("{0.875}", lines[1])
+        self.assertIn("{132.0}", lines[2])
+
+    def test_no_skew_adds_nothing(self):
+        self.assertEqual(procedure.skew_overrides("0"), [])
+
+    def test_an_unknown_skew_is_refused(self):
+        for value in ("2", "0.5", "high", ""):
+            with self.assertRaises(ValueError):
+                procedure.skew_overrides(value)
+
+
 class NgspiceSession(unittest.TestCase):
     """The session on real ngspice, with small decks of plain elements.
 

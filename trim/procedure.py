@@ -15,6 +15,31 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP_C = 27
 SWEEP_C = (-40, 125, 11)
 
+# Sheet skew: res_high_po and res_generic_nd at opposite ends of the kit's resistor
+# corners (sheet ohms, poly head factor, diffusion sheet ohms). The kit's own corners
+# move both materials the same way, so they never show this case. Each value is
+# written in the kit's form, with a zero GAUSS term, because a plain .param does not
+# replace a kit parameter that carries one.
+SHEET_SKEWS = {
+    0: (),
+    1: (370.0, 1.125, 108.0),
+    -1: (277.0, 0.875, 132.0),
+}
+
+
+def skew_overrides(skew):
+    """The .param lines of a sheet skew: 1 is poly high and diffusion low, -1 the reverse."""
+    try:
+        values = SHEET_SKEWS[int(float(skew))] if float(skew) == int(float(skew)) else None
+    except (TypeError, ValueError, KeyError):
+        values = None
+    if values is None:
+        raise ValueError(f"sheet skew must be -1, 0 or 1, not {skew!r}")
+    if not values:
+        return []
+    names = ("sw_sky130_fd_pr__res_high_po_rs", "sw_poly_head_res", "sw_rdn")
+    return [f".param {name} = {{{value}}} + 0*GAUSS(0,1,1)" for name, value in zip(names, values)]
+
 
 def write_deck(folder, header, netlist, overrides=()):
     deck = Path(folder) / "trim.sp"
@@ -86,13 +111,19 @@ def main():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--sheet-skew", default=os.environ.get("SIGNOFF_SHEET_SKEW", "0"),
+                        help="1: poly high, diffusion low; -1: the reverse; 0: the corner as it is")
     args = parser.parse_args()
     if not args.header or not args.netlist:
         parser.error("the model header and the cells' netlist are needed (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
 
     from trim import step_law
 
-    deck = write_deck(args.folder, args.header, args.netlist)
+    try:
+        overrides = skew_overrides(args.sheet_skew)
+    except ValueError as error:
+        parser.error(str(error))
+    deck = write_deck(args.folder, args.header, args.netlist, overrides)
     log = open(Path(args.folder) / "trim_ngspice.log", "w")
     try:
         session = Session(echo=lambda line: print(line, file=log))
