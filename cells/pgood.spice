@@ -22,8 +22,8 @@ xref8 ref_f emitter vss sky130_fd_pr__res_high_po w=1 l=62
 xref_pnp vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * load bias
-* Every nbias sink here is a W=0.5 L=8 unit, about 30 nA from a W=10 L=2 nbias
-* diode at 2 uA. One unit feeds a long pfet diode, copied 1:1 into each load.
+* Every nbias sink here is a W=0.5 L=8 unit, about 23 nA at tt from the W=20 L=4
+* nbias diode at 1.9 uA. One unit feeds a long pfet diode, copied 1:1 into each load.
 xpbias_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum size, only parks pbias at VDD while disabled
@@ -33,7 +33,7 @@ xpbias_off pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 * Each comparator steers a two-unit tail against a one-unit pfet load, so its
 * output falls when the input side takes more than half the tail. A starved
 * tail then reads as a failed test.
-* two sink units, about 60 nA
+* two sink units, about 45 nA
 xlevel_tail_a level_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlevel_tail_b level_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched 4 um2 pair in weak inversion, drain of the tap side on VDD

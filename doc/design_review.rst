@@ -102,3 +102,91 @@ Findings on the plan
        an EN-switched rail.
      - supply bench with EN low at TRIM 0 and 63 at every corner
        (``disabled_current``)
+
+Findings of the second reading
+------------------------------
+
+A second reading of the plan against the specification raised four more
+cases. Each was run on the whole circuit at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - DR12
+     - The two resistor materials come from different process steps, but the
+       kit's corners move them together. With res_high_po at the top of its
+       corner range and res_generic_nd at the bottom (or the reverse), VREF
+       at code 32 lands 65 mV low or 91 mV high at tt and 27 C, outside the
+       ±48 mV trim, and the trimmed TC is 84 to 111 ppm/C.
+     - blocks trim on such a wafer
+     - still open. The error follows the sheet ratio divided by the second
+       material's TC difference, so a smaller share does not help. The rows
+       are kept and listed in signoff/pending.
+     - trim bench with ``sheet_skew`` at -1 and 1 (``sheet_skew_untrimmed``,
+       ``sheet_skew_trimmed``, ``sheet_skew_tc``)
+   * - DR13
+     - On a slow VDD ramp the pref leg saturates at VDD while M_core holds
+       VREF near VDD, so the level test passes with VREF far too low.
+     - false PGOOD
+     - pgood also needs about 0.2 V from the higher of pref and VREF to VDD,
+       and about half the nominal current in its reference leg. The ramp
+       runs then showed a third case, PGOOD high with no bias at all at
+       ff_hot (see below).
+     - ``pgood_early_ramp`` (startup bench, every ramp, every corner) and
+       ``pgood_early_enable`` (function bench)
+   * - DR14
+     - With only 1 uA in R_h, R_g carries mostly core current and cannot lift
+       the zero-slope voltage to 1.200 V without pulling vbg below the sense
+       taps, which shrinks β and raises the offset gain.
+     - blocks the TC and trim budgets
+     - R_h carries 10 uA, and R_g, R_h and the split were fitted together
+       (curvature fit note). vbg is 1.105 V and the taps 0.84 V at 27 C.
+     - trim bench at three corners, loop bench
+   * - DR15
+     - The start-up rows run without mismatch. At ss_cold on a slow ramp an
+       adverse amplifier offset could hold VREF at the start-up trip point,
+       where the taps barely differ.
+     - risks the zero-current clause
+     - the start-up threshold is an nfet V_GS against a fixed current (0.81 V
+       at ss_cold), above the VREF at which the amplifier has input. A 1 mV
+       offset of either sign, about 3 sigma of the pair and loads, starts
+       cleanly on a 1 ms ramp.
+     - ``startup_with_offset`` (startup bench, 1 ms ramp, offset ±1 mV, every
+       corner)
+
+Faults found in design
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - fault
+     - fix
+     - covering test or run
+   * - The planned trim_ladder ports had no bottom node for the fixed
+       sections, so the upper resistor could not continue below them.
+     - The ladder sits between a_hi and a_lo (b_hi and b_lo) of the core's
+       upper resistors.
+     - function and trim benches
+   * - A bare pgate pull-down let VREF overshoot to VDD.
+     - startup ties pgate to out_b while it kicks, so it has an out_b port.
+     - startup bench
+   * - The loop probe at the core's input left the Miller loop unchecked.
+     - A second probe at M_core's drain.
+     - ``phase_margin_inner`` (loop bench)
+   * - PGOOD rose at VDD near 0.55 V with VREF at 0 V on a 1 ms ramp at
+       ff_hot, because leakage makes starved comparators read as a pass.
+     - The start-up kick node, which needs no bias, clears the good node.
+       pgood has a kick port.
+     - ``pgood_early_ramp`` at ff_hot
+   * - The trim step follows the nd/poly sheet ratio, so a fixed 1.5 mV law
+       missed by 3.66 mV at ff_hot.
+     - The step law scales with the error of the code-32 reading.
+     - ``trimmed_error`` at three corners

@@ -1,0 +1,109 @@
+Design notes
+============
+
+These are the failures we met while designing the first circuit, each with its
+cause and the fix that went in. Figures are schematic figures from ngspice
+with the kit's continuous models unless a note says otherwise.
+
+Core and trim
+-------------
+
+**res_xhigh_po cannot carry the split.** The kit's res_xhigh_po body is a
+voltage-dependent expression, which ngspice turns into a behavioural source
+that ignores TC1 and TC2 and makes no thermal noise. A split fitted to its TCs
+could not be simulated. The split went to R_A and R_B in res_high_po and
+res_generic_nd instead (see the curvature fit note).
+
+**The diffusion resistors ignore tref.** ngspice warns that tref is an
+unrecognized parameter on the kit's diffusion resistor models, so their TC is
+taken about 27 C rather than the 30 C of the model card. The fit was made on
+the transistors, so it includes this.
+
+**Junction leakage of the nd at 125 C.** A wide res_generic_nd leaks about
+20 nA a branch at 125 C into the substrate and lifts VREF at the hot end. The
+nd is drawn 1 um wide to keep its area small.
+
+**Stand-in bench needed a tight reltol.** While the core was fitted with an
+ideal stand-in amplifier, its gain turned solver errors into 0.1 mV steps of
+VREF across the temperature sweep. Those benches ran with reltol = 1e-6 and
+dropped the first, unsettled point of each dc temp sweep. The benches of the
+whole circuit do not need this.
+
+**res_generic_pd was not usable.** Its body card at a share of about 0.46 gave
+no better sheet-skew figures than res_generic_nd, and the kit's subcircuit
+itself lost 10 uA of 25 uA between its terminals in this ngspice build.
+
+**All-poly trim sections left slope at the corners.** At ss_cold and ff_hot
+the nd/poly sheet ratio moves by 7 to 10 %, which moves VREF by about 0.31 V
+for each unit of ratio change, and that error carries the nd TC. A PTAT step
+cancels it at 27 C only, which left 16.6 and 14.3 ppm/C after trim. The fixed
+part of each trim section is now three quarters nd, so the step carries the
+same ratio, and the corners trim to 8.8 and 2.9 ppm/C.
+
+**The step then moved with the corner.** With the nd in the trim section, the
+step is 1.38 mV at ss_cold and 1.67 mV at ff_hot. The production trim used a
+fixed 1.5 mV law and missed by 3.66 mV at ff_hot, where it had to move 19
+codes. The reading at code 32 measures the same sheet ratio, so the step law
+now grows by 0.41 % for each mV of error at that reading. ff_hot then trims
+to 0.31 mV.
+
+**Sheet skew is outside the trim range (still open).** With res_high_po at one
+end of the kit's resistor corners and res_generic_nd at the other, VREF at
+code 32 is 65 mV low or 91 mV high at 27 C, against ±48 mV of trim, and the
+trimmed TC is 84 to 111 ppm/C. The error scales with the inverse of the
+second material's effective TC difference, not with its share, so a smaller
+share does not help, and the kit has no resistor with a larger difference
+that ngspice can simulate. It is listed in signoff/pending.
+
+Amplifier, mirror and start-up
+------------------------------
+
+**A right-half-plane pole through the bias leg.** pgate drives the bias leg,
+which sets nbias, which sets the tail, which moves pgate again. That loop sat
+near unity gain, and the loop probe read a right-half-plane pole at DC. A
+30 kOhm res_high_po in the source of the bias device halves the loop gain.
+
+**Long devices outside the model bins.** A W = 0.42 L = 20 pfet fails the BSIM
+parameter check at ss. The start-up load is four L = 10 pfets in series.
+
+**Start-up threshold too low at ss_cold.** A sense inverter with a VREF-gated
+pfet trips near 0.6 V at ss_cold, below the 0.72 V that the amplifier needs
+there before the pnps give it any input. The load pfets now have their gates
+on VSS, so the threshold is an nfet V_GS against a fixed current, 0.81 to
+0.88 V over the corners.
+
+**Overshoot to VDD after a bare pull-down.** pgate (2 pF) moves faster than
+out_b (6 pF), so M_core turned on before the load mirror carried current and
+VREF rode up to VDD. While start-up kicks, an nfet ties pgate to out_b, so
+M_core runs as a mirror of the load diode and VREF arrives near its
+operating current.
+
+**The tie did not conduct at ff_hot.** Its source sits near 1.17 V there, and a
+standard nfet with the kick node at VDD barely conducts. The tie is
+nfet_01v8_lvt.
+
+**One loop probe missed the Miller loop.** A probe at the core's input breaks
+the core feedback and leaves the Miller loop around M_core closed. A second
+probe at M_core's drain shows that loop (``pm_inner_deg``).
+
+Power-good and enable
+---------------------
+
+**PGOOD high with a saturated reference leg.** On a slow VDD ramp the pref leg
+saturates at VDD while M_core holds VREF near VDD, so both sag together and
+VREF passes 90 % of pref while it is far too low. A headroom comparator now
+also requires about 0.2 V between the higher of pref and VREF and VDD.
+
+**PGOOD high with a starved mirror.** At low VDD the mirror starves, and pref
+and VREF sag together past the level and headroom tests. A third comparator
+checks the drop over the lower four units of the reference string against a
+16:1 pair, so PGOOD needs about half the nominal leg current.
+
+**PGOOD high with no bias at ff_hot.** On a 1 ms ramp at ff_hot PGOOD rose at
+VDD near 0.55 V with VREF at 0 V. Each comparator steers a two-unit tail
+against a one-unit load, which makes a starved tail read as a failed test
+while the loads still carry current. With no bias at all the loads are off
+too, and leakage at 125 C pulls the comparator outputs low, which reads as a
+pass. The start-up kick node needs no bias and stays high until VREF passes
+the start-up threshold, so a pull-down on it now clears the good node. The
+largest VREF error while PGOOD is high on that ramp fell from 100 % to 0.07 %.
