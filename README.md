@@ -30,7 +30,44 @@ load.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic figures from `make test` (`signoff run signoff/ramflat.toml`)
+at commit fce682b, with the kit's continuous models in ngspice. Corners are tt
+(1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.98 V, 125 C, low). Mismatch rows use 30 fixed seeds.
+
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| function_typical, VREF at code 32 | 1.152 to 1.248 V | 1.2003 V | | met |
+| function_corners | 1.152 to 1.248 V | 1.2003 V | 1.2403 V (ff_hot) | met |
+| pgood_on | at least 0.9 VDD | 1.00 VDD | 1.00 VDD | met |
+| pgood_off | within ±0.1 VDD | -2.2e-7 VDD | 1.3e-7 VDD (ss_cold) | met |
+| untrimmed_spread, mean ± 3 sigma | within ±48 mV | -9.6 to 11.3 mV | -28.3 to 39.6 mV (ss_cold, ff_hot) | met |
+| trimmed_error | at most 2 mV | 0.74 mV | 1.12 mV (ff_hot) | met |
+| trim_monotonic, smallest step | above 0 mV | 1.46 mV | 1.34 mV (ss_cold) | met |
+| tc_typical | at most 12 ppm/C | 3.0 ppm/C | | met |
+| tc_corners | at most 25 ppm/C | 3.0 ppm/C | 4.6 ppm/C (ss_cold) | met |
+| tc_mismatch (stretch) | at most 30 ppm/C | 24.4 ppm/C | | met |
+| psrr_dc | at least 45 dB | 79.5 dB | 68.4 dB (ff_hot) | met |
+| psrr_1khz | at least 45 dB | 50.4 dB | 49.3 dB (ss_cold) | met |
+| supply_current | at most 40 uA | 29.6 uA | | met |
+| disabled_current | at most 100 nA | 0.10 nA | 9.1 nA (ff_hot) | met |
+| phase_margin | at least 55 deg | 57.9 deg | 57.4 deg (ff_hot) | met |
+| startup_settle, 10 us ramp | at most 20 us | 11.8 us | 14.1 us (ss_cold) | met |
+| startup_no_stall, 10 us to 1 ms ramps | at most 1 % | 0.0003 % | 0.0003 % | met |
+| model_agreement | at most 1 mV | | | model not built, pending |
+| noise_0p1_10hz (stretch) | at most 25 uVrms | 43.0 uVrms | 47.6 uVrms (ff_hot) | missed, pending |
+
+The project's own rows come from a second reading of the plan (doc/design_review.rst).
+
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| sheet_skew_untrimmed (tt only) | within ±48 mV | -65.3 and +90.6 mV | | missed, pending |
+| sheet_skew_trimmed (tt only) | at most 2 mV | 29.9 mV | | missed, pending |
+| sheet_skew_tc (tt only) | at most 25 ppm/C | 110.7 ppm/C | | missed, pending |
+| pgood_early_enable | at most 15 % | 7.0 % | 7.0 % (tt) | met |
+| pgood_early_ramp | at most 15 % | 8.9 % | 13.4 % (ff_hot, 10 us ramp) | met |
+| startup_with_offset, ±1 mV (ss_cold only) | at most 1 % | | 0.0002 % | met |
+| phase_margin_inner | at least 55 deg | 58.2 deg | 58.2 deg (tt) | met |
 
 ## Ports
 
