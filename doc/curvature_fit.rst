@@ -120,7 +120,9 @@ they are in the cells directory. The amplifier and output device are replaced
 by an ideal stand-in: a transresistance of 2 GΩ on the difference of the input
 pair's drain currents (about 1e5 from tap to VREF), 100 Ω in series and 10 pF
 on VREF, with the tail fed by an ideal 4 µA source. The stand-in therefore
-includes the input pair's own offset but not the load mirror's. Temperature
+includes the input pair's own offset but not the load mirror's. The stand-in
+testbench was a design aid for the fit and is not kept in the repository. The
+figures of the whole circuit, with the real amplifier, are those of the README. Temperature
 runs from −40 to 125 C in 5 C steps, and the production trim is mimicked by a
 64-code sweep at 27 C and the code nearest 1.200 V.
 
