@@ -197,7 +197,7 @@ class SheetSkew(unittest.TestCase):
         self.assertEqual(procedure.skew_overrides("0"), [])
 
     def test_an_unknown_skew_is_refused(self):
-        for value in ("2", "0.5", "high", ""):
+        for value in ("2", "0.5", "high", "", "inf", "nan"):
             with self.assertRaises(ValueError):
                 procedure.skew_overrides(value)
 

@@ -31,7 +31,7 @@ def skew_overrides(skew):
     """The .param lines of a sheet skew: 1 is poly high and diffusion low, -1 the reverse."""
     try:
         values = SHEET_SKEWS[int(float(skew))] if float(skew) == int(float(skew)) else None
-    except (TypeError, ValueError, KeyError):
+    except (TypeError, ValueError, KeyError, OverflowError):
         values = None
     if values is None:
         raise ValueError(f"sheet skew must be -1, 0 or 1, not {skew!r}")
