@@ -30,11 +30,9 @@ SHEET_SKEWS = {
 def skew_overrides(skew):
     """The .param lines of a sheet skew: 1 is poly high and diffusion low, -1 the reverse."""
     try:
-        values = SHEET_SKEWS[int(float(skew))] if float(skew) == int(float(skew)) else None
-    except (TypeError, ValueError, KeyError, OverflowError):
-        values = None
-    if values is None:
-        raise ValueError(f"sheet skew must be -1, 0 or 1, not {skew!r}")
+        values = SHEET_SKEWS[float(skew)]
+    except (TypeError, ValueError, KeyError):
+        raise ValueError(f"sheet skew must be -1, 0 or 1, not {skew!r}") from None
     if not values:
         return []
     names = ("sw_sky130_fd_pr__res_high_po_rs", "sw_poly_head_res", "sw_rdn")

@@ -12,10 +12,10 @@ schematic (step +11.6 % at +27.7 mV, -7.6 % at -19.0 mV, both against tt); the
 mismatch samples were not used to set it.
 """
 
+from trim.arithmetic import CODES, MIDDLE
+
 STEP_MV = 1.5
 SHEET_SLOPE_PER_MV = 0.0041
-MIDDLE = 32
-CODES = 64
 
 
 def law_mv(error_mv):
