@@ -18,3 +18,8 @@ signoff:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# crossing corners, run once outside CI; rewrites doc/crossings.rst
+.PHONY: crossings
+crossings:
+	tclsh crossings/run.tcl
