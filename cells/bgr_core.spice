@@ -30,23 +30,67 @@ xrh20 h19 h20 vss sky130_fd_pr__res_high_po w=1.41 l=21.61
 xrh21 h20 vss vss sky130_fd_pr__res_high_po w=1.41 l=21.61
 
 * branch A
-* Upper leg 51.9 kohm and lower leg 21.8 kohm, each 74% res_generic_nd, the share that cancels the T ln T curvature.
-* The nd is 1 um wide because its junction leakage (about 20 nA a branch at 125 C) grows with area.
-xau_p vbg au vss sky130_fd_pr__res_high_po w=1.41 l=57.33
-xau_n au a_hi vss sky130_fd_pr__res_generic_nd w=1 l=325.69
-xal_n a_lo al vss sky130_fd_pr__res_generic_nd w=1 l=136.64
-xal_p al ea vss sky130_fd_pr__res_high_po w=1.41 l=23.35
+* Upper leg 5 poly and 12 nd units, lower leg 5 nd and 2 poly units. Over the two legs 74% is nd, the share
+* that cancels the T ln T curvature (74.1% upper, 74.9% lower, which moves the tap by about 1 mV). Every unit
+* carries its own heads, which have no TC, so the poly unit is 10.66 um to keep the legs at 73.7 kohm. The nd
+* is 1 um wide because its junction leakage (about 20 nA a branch at 125 C) grows with area.
+xau_p1 vbg aup1 vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xau_p2 aup1 aup2 vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xau_p3 aup2 aup3 vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xau_p4 aup3 aup4 vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xau_p5 aup4 au vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xau_n01 au aun1 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n02 aun1 aun2 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n03 aun2 aun3 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n04 aun3 aun4 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n05 aun4 aun5 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n06 aun5 aun6 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n07 aun6 aun7 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n08 aun7 aun8 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n09 aun8 aun9 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n10 aun9 aun10 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n11 aun10 aun11 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xau_n12 aun11 a_hi vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xal_n1 a_lo aln1 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xal_n2 aln1 aln2 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xal_n3 aln2 aln3 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xal_n4 aln3 aln4 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xal_n5 aln4 al vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xal_p1 al alp1 vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xal_p2 alp1 ea vss sky130_fd_pr__res_high_po w=1.41 l=10.66
 * Q1, centre of the 5 by 5 array
 xq1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * branch B
-* legs identical to branch A
-xbu_p vbg bu vss sky130_fd_pr__res_high_po w=1.41 l=57.33
-xbu_n bu b_hi vss sky130_fd_pr__res_generic_nd w=1 l=325.69
-xbl_n b_lo bl vss sky130_fd_pr__res_generic_nd w=1 l=136.64
-xbl_p bl eb vss sky130_fd_pr__res_high_po w=1.41 l=23.35
-* R1, 16.45 kohm for 5 uA a branch at 27 C
-xr1 eb e2 vss sky130_fd_pr__res_high_po w=1.41 l=70.11
+* legs identical to branch A, interdigitated with it unit by unit
+xbu_p1 vbg bup1 vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xbu_p2 bup1 bup2 vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xbu_p3 bup2 bup3 vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xbu_p4 bup3 bup4 vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xbu_p5 bup4 bu vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xbu_n01 bu bun1 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n02 bun1 bun2 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n03 bun2 bun3 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n04 bun3 bun4 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n05 bun4 bun5 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n06 bun5 bun6 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n07 bun6 bun7 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n08 bun7 bun8 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n09 bun8 bun9 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n10 bun9 bun10 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n11 bun10 bun11 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbu_n12 bun11 b_hi vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbl_n1 b_lo bln1 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbl_n2 bln1 bln2 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbl_n3 bln2 bln3 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbl_n4 bln3 bln4 vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbl_n5 bln4 bl vss sky130_fd_pr__res_generic_nd w=1 l=27.20
+xbl_p1 bl blp1 vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+xbl_p2 blp1 eb vss sky130_fd_pr__res_high_po w=1.41 l=10.66
+* R1, 16.45 kohm for 5 uA a branch at 27 C, in two units of 34.45 um: two heads here against the seven
+* of each leg keep the TC of R_A/R1 as it was with one unit each
+xr1_1 eb r1m vss sky130_fd_pr__res_high_po w=1.41 l=34.45
+xr1_2 r1m e2 vss sky130_fd_pr__res_high_po w=1.41 l=34.45
 * Q2, 24 separate units around Q1
 xq2_01 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_02 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
