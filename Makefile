@@ -14,7 +14,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff:
+signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -23,3 +23,17 @@ signoff:
 .PHONY: crossings
 crossings:
 	tclsh crossings/run.tcl
+
+# bgr_core layout from the kit's generators, and its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/bgr_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bgr_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/bgr_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/bgr_core.gds doc/bgr_core_layout.png
