@@ -83,10 +83,15 @@ xta6 a16 a15 a14 a13 a12 a11 a10 a9 m6 trim0 trim0_b trim1 trim1_b trim2 trim2_b
 xta7 a8 a7 a6 a5 a4 a3 a2 a1 m7 trim0 trim0_b trim1 trim1_b trim2 trim2_b vref vss trim_tree
 xta m0 m1 m2 m3 m4 m5 m6 m7 tree_a trim3 trim3_b trim4 trim4_b trim5 trim5_b vref vss trim_tree
 
-* path equaliser
-* Tap A sees about 5.9 kohm less source resistance than tap B, which has R1 in its lower leg.
-* This resistor makes up the difference so that both sense paths present the same resistance to the input pair.
-xeq tree_a sense_a vss sky130_fd_pr__res_high_po w=1.41 l=24.37
+* sense A lag
+* The loop sees tap B minus tap A, a small difference of two large tap signals, and the pair's
+* gate capacitance (about 3.8 pF a side) makes that difference lag by some 25 degrees near
+* crossover. About 18 kohm in series with sense A, 12 kohm more than the R1 that tap B has in its
+* lower leg, delays the A tap a little, which turns into phase lead of the difference: with the
+* lower compensation resistor, about 3 degrees of margin at every corner. More would cost PSRR at
+* 1 kHz, and during start-up the lag reads as VREF too high, so VREF dips after the kick ends and
+* PGOOD rises earlier against it.
+xlead tree_a sense_a vss sky130_fd_pr__res_high_po w=1.41 l=73.1
 
 * section B
 xsb_p b_hi b_s vss sky130_fd_pr__res_high_po w=1.41 l=1.03
