@@ -265,6 +265,8 @@ foreach net [lsort [array names pins]] {
 
 # input pair, one generated device a finger, between two dummies
 set pair_top [expr {$channel_edge(bottom) - 1.2}]
+
+# one finger as generated: half height, gate pad, source and drain strips, channel centre
 set finger_half 13.34
 set gate_pad 12.62
 set drain_offset 5.145
