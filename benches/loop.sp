@@ -1,27 +1,10 @@
 * Ramflat loop gain by Tian's method, at the core's input and at the drain of M_core
-.include ../cells/ramflat.spice
+.include ramflat_open.spice
 
-* The macro's own wiring is repeated here with two probes. The main probe sits between
-* the VREF net and the core's vref pin, so it breaks the core feedback alone and leaves
-* the Miller loop closed. The inner probe sits at the drain of M_core, which every loop
-* passes through, and shows the Miller loop around M_core.
-xenable en en_int enb_int vdd 0 enable_buffer
-xcore core_in vbg a_hi a_lo b_hi b_lo sense_a sense_b pgate out_b tail 0 bgr_core
-xtrim a_hi a_lo b_hi b_lo sense_a sense_b trim0 trim1 trim2 trim3 trim4 trim5 vref vdd 0 trim_ladder
-xamp pgate out_b tail vref nbias en_int vdd 0 error_amp
-xmirror pgate drain nbias pref en_int enb_int vdd 0 bias_mirror
-xstartup vref pgate out_b kick en_int vdd 0 startup
-xpgood vref pref nbias kick en_int pgood vdd 0 pgood
-cwire_vref vref 0 45f
-cwire_pgate pgate 0 15f
-cwire_en en_int 0 40f
-cwire_enb enb_int 0 40f
-cwire_sense_a sense_a 0 8f
-cwire_sense_b sense_b 0 8f
-cwire_nbias nbias 0 20f
-cwire_pref pref 0 15f
-cwire_pgood pgood 0 30f
-cwire_kick kick 0 20f
+* The main probe sits between the VREF net and the core's vref pin, so it breaks the core
+* feedback alone and leaves the Miller loop closed. The inner probe sits at the drain of
+* M_core, which every loop passes through, and shows the Miller loop around M_core.
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 vref pgood core_in drain sense_a sense_a ramflat_open
 
 * probes, each a series voltage source and a shunt current source
 vmain vref core_in dc 0 ac 0
@@ -54,10 +37,10 @@ set num_threads=1
 op
 let vref_op_v = v(vref)
 echo "vref_op_v = $&vref_op_v"
-let tail_vds_v = v(tail)
+let tail_vds_v = v(xdut.tail)
 echo "tail_vds_v = $&tail_vds_v"
-let pair_vds_a_v = v(pgate) - v(tail)
-let pair_vds_b_v = v(out_b) - v(tail)
+let pair_vds_a_v = v(xdut.pgate) - v(xdut.tail)
+let pair_vds_b_v = v(xdut.out_b) - v(xdut.tail)
 echo "pair_vds_a_v = $&pair_vds_a_v"
 echo "pair_vds_b_v = $&pair_vds_b_v"
 

@@ -1,12 +1,15 @@
 * Ramflat start-up from a VDD ramp with EN tied high, against the enabled operating point
-.include ../cells/ramflat.spice
-.include dut.spice
+.include ramflat_open.spice
 .param ramp=10u
-* input offset of the pair, as a threshold shift of its A side (0 in the specification's rows)
+* input offset of the pair, as a threshold rise of its A side (0 in the specification's rows)
 .param vos=0
-.csparam pair_offset={vos}
 .csparam supply_level={vdd}
 .csparam ramp_time={ramp}
+
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 vref pgood vref vref sense_ladder sense_core ramflat_open
+* The offset sits between the ladder and the core's sense_a pin, so it holds for an extracted core too.
+voffset sense_ladder sense_core dc {vos}
+.include pins.spice
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ven en_drive 0 pwl(0 0 {ramp} {vdd})
@@ -21,20 +24,6 @@ vtrim5 trim5_drive 0 pwl(0 0 {ramp} {vdd})
 
 .control
 set num_threads=1
-
-* input offset: each of the four A fingers gets the same threshold shift
-if pair_offset ne 0
-  let shifted = @m.xdut.xcore.xma1.msky130_fd_pr__nfet_01v8[delvto] + pair_offset
-  alter @m.xdut.xcore.xma1.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
-  let shifted = @m.xdut.xcore.xma2.msky130_fd_pr__nfet_01v8[delvto] + pair_offset
-  alter @m.xdut.xcore.xma2.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
-  let shifted = @m.xdut.xcore.xma3.msky130_fd_pr__nfet_01v8[delvto] + pair_offset
-  alter @m.xdut.xcore.xma3.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
-  let shifted = @m.xdut.xcore.xma4.msky130_fd_pr__nfet_01v8[delvto] + pair_offset
-  alter @m.xdut.xcore.xma4.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
-  let check = @m.xdut.xcore.xma4.msky130_fd_pr__nfet_01v8[delvto]
-  echo "pair delvto now $&check"
-end
 
 * enabled operating point of the same circuit at the full supply
 alter @vdd[pwl] = [ 0 $&supply_level 1 $&supply_level ]

@@ -1,0 +1,16 @@
+* Ramflat next-stage loads and pin drives
+* Each deck defines vdd and the sources en_drive and trim0_drive .. trim5_drive.
+
+* next-stage loads
+cload vref 0 10p
+cpgood pgood 0 20f
+
+* pin drives
+* A 1 kOhm source impedance stands for the on-chip driver and routing of each CMOS input.
+ren en_drive en 1k
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
+rtrim3 trim3_drive trim3 1k
+rtrim4 trim4_drive trim4 1k
+rtrim5 trim5_drive trim5 1k
