@@ -86,6 +86,57 @@ nfet_01v8_lvt.
 the core feedback and leaves the Miller loop around M_core closed. A second
 probe at M_core's drain shows that loop (``pm_inner_deg``).
 
+**Phase margin short of its budget.** The loop had 57.4 degrees at ff_hot on
+the schematic, which left too little for the drawn core. The loop senses tap B
+minus tap A, a small difference of two large signals, and the pair's gate
+capacitance (about 3.8 pF a side) makes that difference lag by some 25 degrees
+near crossover. About 18 kOhm of res_high_po in series with sense A, in place
+of the 5.9 kOhm path equaliser, delays the A tap a little, which turns into
+phase lead of the difference. With the compensation resistor lowered from 50
+to 45 kOhm, the schematic gives 60.8, 61.5 and 60.7 degrees at tt, ss_cold and
+ff_hot, and psrr_1khz at ss_cold is 49.2 dB (49.3 dB before).
+
+**The lag costs start-up margin.** During start-up the A lag reads as VREF too
+high at the moment the kick hands over, so VREF dips to about 1.0 V, and the
+pref leg falls with the core current, so PGOOD's level test still passes. The
+largest VREF error while PGOOD is high rose from 7.0 to 12.4 % on the
+enable run and from 13.4 to 13.9 % on the 10 us ramp, against 15 %. A larger
+lag (110 um of poly, about 27 kOhm, with 41 kOhm of compensation) gave 63
+degrees but 17 to 18 % there, so it was dropped.
+
+**Adding tail current or Miller capacitance did not help.** Either lowers the
+first loop's crossover but moves the inner loop around M_core closer to its
+own pole, and phase_margin_inner fell.
+
+Layout of the core
+------------------
+
+**Arrays were moved by the wrong corner.** The kit's generators draw a device
+array about its own origin, so placing it by its bounding box left the pnp
+array 16 um away from where the wiring expected it. LVS then put every emitter
+on VSS. The script now places each array by the lower-left corner of its first
+element.
+
+**Slivers beside the dummy ties.** The dummies of the nd legs were first tied
+at the narrow end of the head, which left local-interconnect slivers (li.1 and
+li.3). They are tied on the wide part of the head.
+
+**The heads change the ratio.** Every drawn res_high_po and res_generic_nd
+unit carries a head of about 221 Ohm with no TC, so R_A/R1 keeps its TC only
+if the heads are counted in the schematic too. The core's schematic is now
+written in the drawn units: each leg is 5 + 2 poly units of 10.66 um and
+12 + 5 nd units of 27.20 um, and R1 is two units of 34.45 um. Two heads in R1
+against seven in each leg's poly keep R_A/R1 within 0.015 % of the fitted
+ratio, where three R1 units would have left about 6 ppm/C. The trimmed TC on
+the schematic went from 3.00 to 2.62 ppm/C at tt.
+
+**Probes by device name do not survive extraction.** The start-up bench set its
+pair offset by altering the A fingers by name, and the loop bench probed inside
+the core. Extraction renames devices and internal nodes, so both benches now
+use an opened copy of the top (benches/ramflat_open.spice) with the offset as a
+source between the ladder's sense_a and the core's pin, and the loop probes on
+top-level nets.
+
 Power-good and enable
 ---------------------
 

@@ -65,8 +65,9 @@ Findings on the plan
      - start-up measured against the enabled operating point, with the run
        length or 100% when VREF ends outside 1.152 to 1.248 V; EN raised with
        VDD present in the function bench.
-     - startup bench (``startup_settle``, ``startup_no_stall``), function bench;
-       the planted fault that removes the pull-down is not built yet
+     - startup bench (``startup_settle``, ``startup_no_stall``), function bench,
+       and the planted fault that removes the start-up pull-down, which
+       ``startup_no_stall`` catches on the 10 us ramp
    * - DR7
      - A trip on V_BE alone sits at 0.83 V of VREF at ss_cold and 0.54 V at
        ff_hot, so PGOOD either never asserts at ss_cold or trips at 63% of VREF
@@ -159,6 +160,109 @@ cases. Each was run on the whole circuit at the corner named.
        cleanly on a 1 ms ramp.
      - ``startup_with_offset`` (startup bench, 1 ms ramp, offset ±1 mV, every
        corner)
+
+Findings of the third reading
+-----------------------------
+
+A third reading covered the proposal of res_iso_pw as the second material and
+the built-in trim search. It was done by hand and from the kit's files, with no
+SPICE. DR16 rests on a hand model of the cell, described below its table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - DR16
+     - A second material with a larger TC difference shrinks the skew's gain
+       error but moves the share that cancels the curvature. With res_high_po
+       at 277 ohm/sq and res_iso_pw at 4850 ohm/sq at tt, the best share rises
+       from 0.08 to 0.12 and a trim at 27 C leaves 62 ppm/C (43 ppm/C with the
+       skew reversed), and res_iso_pw adds about 16 ppm/C at the locked corners.
+     - blocks the sheet-skew rows, risks ``tc_corners``
+     - the core keeps res_generic_nd. Two more attempts were run on the
+       transistors, res_iso_pw at a share near 0.08 and res_generic_pd near
+       0.40 (design notes, sheet skew). A second trim dimension from a replica
+       reading would be needed and lies beyond the macro's interface.
+     - trim bench with ``sheet_skew`` at -1 and 1 at tt for each attempt,
+       and at the three locked corners
+   * - DR17
+     - A successive-approximation search keeps the last code below REFIN, not
+       the nearest. At tt with +0.6 mV of comparator offset and 1.5 mV steps
+       it ends 2.05 mV low, and with no offset a part 1.45 mV below a code
+       still returns the lower one.
+     - blocks ``search_trimmed_error``
+     - rule: a last decision against a half-step offset rounds to the nearer
+       code, and the logic bench accepts each code only inside the window that
+       the comparator offset allows. Not built yet.
+     - logic bench over model parts with offsets of both signs, search bench at
+       every corner (not built yet, in signoff/pending)
+   * - DR18
+     - The search logic is reset only while its rail is off. If reset,
+       header and isolation all move on the edge of SEARCH, the virtual rail
+       comes up after reset has gone and the flops start anywhere, for example
+       DONE high with code 22 at once.
+     - blocks ``search_trimmed_error`` on silicon, and Icarus and d_cosim do
+       not show it
+     - rule: reset comes from the always-on search_gate and is released two CLK
+       edges after the rail is up; isolation is lifted after that. Not built
+       yet.
+     - logic bench with every flop forced to x when SEARCH rises, search bench
+       with SEARCH raised before and after EN (not built yet)
+   * - DR19
+     - The search can start before VREF has settled. With SEARCH high before
+       EN, the first CLK edge comes within 10 us while VREF is still starting,
+       the MSB decision is kept and the result is 10 mV high.
+     - blocks ``search_trimmed_error``
+     - rule: reset is released only after PGOOD has been high for one CLK
+       period. Not built yet.
+     - search bench with SEARCH before EN and an EN pulse during a search (not
+       built yet)
+   * - DR20
+     - The phase-margin budget did not close. The schematic gave 57.4 degrees
+       at ff_hot against a 58 degree budget, which left 2.4 degrees for the
+       tap and pgate capacitance that the drawn core adds.
+     - risks ``phase_margin`` after extraction
+     - at least 60 degrees on the schematic and 57 extracted. An 18 kohm lag
+       in series with sense A and a 45 kohm compensation resistor give 60.8,
+       61.5 and 60.7 degrees at tt, ss_cold and ff_hot on the schematic.
+     - loop bench at three corners with bgr_core extracted (``phase_margin``,
+       ``phase_margin_inner``)
+
+The hand model of DR16 takes V_BE from the kit's pnp law (XTI 5, EG 1.125),
+R_A/R1 from each material's TC1 and TC2, fits the share for the least box TC,
+and trims by adding resistance in one material. Its figures are box TCs after a
+one-point trim at 27 C, from -40 to 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - second material, trim section
+     - sheets
+     - result (model, hand)
+   * - res_generic_nd, trim in poly
+     - opposite kit limits
+     - 81 and 60 ppm/C after trim, untrimmed +109 and -78 mV
+   * - res_generic_nd, trim in nd
+     - both high or both low
+     - 4.6 ppm/C
+   * - res_iso_pw at 0.08
+     - opposite kit limits
+     - best share moves to 0.12, 62 and 43 ppm/C after trim, untrimmed within
+       ±25 mV, 16 ppm/C more at the locked corners
+   * - either, trim in the second material
+     - opposite kit limits
+     - 3 to 12 ppm/C, but 14 to 54 ppm/C when V_BE is ±18 mV off, because the
+       trim then corrects a V_BE error with a TC-carrying resistor
+
+The same reading found these to close: the untrimmed error at opposite limits
+with res_iso_pw (within ±25 mV), the disabled and supply current with the
+search blocks added, the core area with the deep n-well rules, and CI time.
 
 Faults found in design
 ----------------------
