@@ -22,6 +22,9 @@ xpgood vref pref nbias kick en_int pgood vdd vss pgood
 * Lengths are from the planned floorplan: VREF crosses the macro to its pin (about 300 um
 * of met3), the enables reach every block (about 400 um of met2), and the sense nets are
 * kept short and equal (about 60 um each) so that the two sense paths stay matched.
+* Each estimate is for wiring between blocks, outside bgr_core, so all stay when the core
+* is extracted. The core's own wiring adds about 45 fF to each sense net, 37 fF to pgate
+* (the pair's drain) and 2 fF to VREF.
 cwire_vref vref vss 45f
 cwire_pgate pgate vss 15f
 cwire_en en_int vss 40f
