@@ -37,3 +37,8 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/bgr_core.gds doc/bgr_core_layout.png
+
+# sheet-skew attempts on copies under build/skew, run once outside CI
+.PHONY: skew-attempts
+skew-attempts:
+	sh doc/sheet_skew/run_attempts.sh

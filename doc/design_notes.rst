@@ -29,9 +29,17 @@ VREF across the temperature sweep. Those benches ran with reltol = 1e-6 and
 dropped the first, unsettled point of each dc temp sweep. The benches of the
 whole circuit do not need this.
 
-**res_generic_pd was not usable.** Its body card at a share of about 0.46 gave
-no better sheet-skew figures than res_generic_nd, and the kit's subcircuit
-itself lost 10 uA of 25 uA between its terminals in this ngspice build.
+**The kit's p-type resistors lose current in ngspice.** An earlier
+res_generic_pd core lost about 10 uA of 25 uA between the resistor's ends. The
+kit's pd2nw and pw2dn junction models carry rs = 900e-12, which ngspice divides
+by the junction area, so more than 1e10 S lands on a resistor end near 1 V and
+the terminal currents are lost to rounding. doc/sheet_skew/junction_check.sp,
+which ``make skew-attempts`` runs first, shows it with 0.95 and 0.85 V on the ends and the well at 1.2 V: the kit's
+res_generic_pd takes 0 uA in and gives 2.64 uA out, a copy without rs
+5.10 uA both ways, and res_iso_pw 30.07 uA in and 26.90 uA out against
+12.50 uA for the copy. res_generic_nd is not affected because its rs sits on
+the substrate side at 0 V. The junctions carry picoamps, so the sheet-skew
+attempts below use copies without rs, which the product cannot do.
 
 **All-poly trim sections left slope at the corners.** At ss_cold and ff_hot
 the nd/poly sheet ratio moves by 7 to 10 %, which moves VREF by about 0.31 V
@@ -47,13 +55,51 @@ codes. The reading at code 32 measures the same sheet ratio, so the step law
 now grows by 0.41 % for each mV of error at that reading. ff_hot then trims
 to 0.31 mV.
 
-**Sheet skew is outside the trim range (still open).** With res_high_po at one
-end of the kit's resistor corners and res_generic_nd at the other, VREF at
-code 32 is 65 mV low or 91 mV high at 27 C, against ±48 mV of trim, and the
-trimmed TC is 84 to 111 ppm/C. The error scales with the inverse of the
-second material's effective TC difference, not with its share, so a smaller
-share does not help, and the kit has no resistor with a larger difference
-that ngspice can simulate. It is listed in signoff/pending.
+**Sheet skew is outside the trim range (out of reach).** With res_high_po at
+one end of the kit's resistor corners and the second material at the other,
+one trim reading at 27 C cannot tell the sheet-ratio error from a V_BE error.
+Three cores were run through the trim bench at tt with the skew both ways, and
+at the three locked corners without it, on the schematic (``make
+skew-attempts``, run folders build/skew/*/trim). The two new ones were refitted
+for the least box TC at code 32 by doc/sheet_skew/fit.py and are kept as
+patches beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - core
+     - untrimmed (skew -1, +1)
+     - trimmed
+     - TC after trim
+     - TC at tt, ss_cold, ff_hot
+   * - res_generic_nd at 0.74 (product)
+     - +90.6, -65.2 mV
+     - 27.0, 30.1 mV
+     - 85.5, 110.9 ppm/C
+     - 2.62, 4.31, 2.35 ppm/C
+   * - res_iso_pw at 0.09, well on vbg
+     - +24.4, -18.0 mV
+     - 0.25, 0.33 mV
+     - 58.7, 43.9 ppm/C
+     - 1.60, 11.99, 14.34 ppm/C
+   * - res_generic_pd at 0.44
+     - +79.1, -59.6 mV
+     - 18.6, 21.9 mV
+     - 71.0, 86.3 ppm/C
+     - 1.19, 4.59, 6.62 ppm/C
+
+res_generic_pd has too small a TC difference to poly, so it leaves the trim
+range much as res_generic_nd does. res_iso_pw brings the skew inside the trim
+and trims to 1.200 V, but its ±27 % sheet spread moves the share that cancels
+the curvature, which leaves 44 to 59 ppm/C, and it costs 12 to 14 ppm/C at
+ss_cold and ff_hot. It also runs only on a copy of the kit device without
+junction rs (above) and makes no thermal noise in these models. The product
+keeps res_generic_nd, and the three sheet-skew rows stay unmet and pending
+with these records. The attempts use shares of 0.09 and 0.44, the fits'
+least-TC shares near the planned 0.08 and 0.40. Their box TC at code 32 is
+1.31 and 1.01 ppm/C, against 2.63 and 1.97 ppm/C at 0.08 and 0.40 (the fit at
+0.08 was stopped after two of its four rounds).
 
 Amplifier, mirror and start-up
 ------------------------------

@@ -126,9 +126,10 @@ cases. Each was run on the whole circuit at the corner named.
        at code 32 lands 65 mV low or 91 mV high at tt and 27 C, outside the
        ±48 mV trim, and the trimmed TC is 84 to 111 ppm/C.
      - blocks trim on such a wafer
-     - still open. The error follows the sheet ratio divided by the second
-       material's TC difference, so a smaller share does not help. The rows
-       are kept and listed in signoff/pending.
+     - out of reach. The error follows the sheet ratio divided by the second
+       material's TC difference, so a smaller share does not help. Three
+       cores were tried (DR16); the rows stay printed as unmet and are listed
+       in signoff/pending.
      - trim bench with ``sheet_skew`` at -1 and 1 (``sheet_skew_untrimmed``,
        ``sheet_skew_trimmed``, ``sheet_skew_tc``)
    * - DR13
