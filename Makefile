@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: sim test unit signoff
 
 # whole circuit at typical: VREF and PGOOD
-sim:
+sim: layout
 	signoff sim signoff/ramflat.toml function --corner tt --samples 0
 
 test: unit signoff

@@ -30,44 +30,79 @@ load.
 
 ## Results
 
-All figures are schematic figures from `make test` (`signoff run signoff/ramflat.toml`)
-at commit fce682b, with the kit's continuous models in ngspice. Corners are tt
-(1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
-(ff, 1.98 V, 125 C, low). Mismatch rows use 30 fixed seeds.
+The whole-circuit figures come from `signoff run signoff/ramflat.toml -j 4` at commit
+e2ac97e. In that run bgr_core is extracted from its layout (capacitance only, made by
+`make layout`) and the other blocks are their SPICE schematics, with the kit's continuous
+models in ngspice. signoff labels these rows "on the schematic" because the other blocks
+are not drawn. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Mismatch rows use 30 fixed seeds.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
 | function_typical, VREF at code 32 | 1.152 to 1.248 V | 1.2003 V | | met |
-| function_corners | 1.152 to 1.248 V | 1.2003 V | 1.2403 V (ff_hot) | met |
+| function_corners | 1.152 to 1.248 V | 1.2003 V | 1.2405 V (ff_hot) | met |
 | pgood_on | at least 0.9 VDD | 1.00 VDD | 1.00 VDD | met |
-| pgood_off | within ±0.1 VDD | -2.2e-7 VDD | 1.3e-7 VDD (ss_cold) | met |
-| untrimmed_spread, mean ± 3 sigma | within ±48 mV | -9.6 to 11.3 mV | -28.3 to 39.6 mV (ss_cold, ff_hot) | met |
-| trimmed_error | at most 2 mV | 0.74 mV | 1.12 mV (ff_hot) | met |
-| trim_monotonic, smallest step | above 0 mV | 1.46 mV | 1.34 mV (ss_cold) | met |
-| tc_typical | at most 12 ppm/C | 3.0 ppm/C | | met |
-| tc_corners | at most 25 ppm/C | 3.0 ppm/C | 4.6 ppm/C (ss_cold) | met |
-| tc_mismatch (stretch) | at most 30 ppm/C | 24.4 ppm/C | | met |
-| psrr_dc | at least 45 dB | 79.5 dB | 68.4 dB (ff_hot) | met |
-| psrr_1khz | at least 45 dB | 50.4 dB | 49.3 dB (ss_cold) | met |
+| pgood_off | within ±0.1 VDD | -8.4e-8 VDD | -1.2e-7 VDD (ss_cold) | met |
+| untrimmed_spread, mean ± 3 sigma | within ±48 mV | -9.7 to 9.0 mV | -28.3 to 37.2 mV (ss_cold, ff_hot) | met |
+| trimmed_error | at most 2 mV | 0.81 mV | 1.39 mV (ff_hot) | met |
+| trim_monotonic, smallest step | above 0 mV | 1.45 mV | 1.34 mV (ss_cold) | met |
+| tc_typical | at most 12 ppm/C | 2.6 ppm/C | | met |
+| tc_corners | at most 25 ppm/C | 2.6 ppm/C | 4.3 ppm/C (ss_cold) | met |
+| tc_mismatch (stretch) | at most 30 ppm/C | 25.6 ppm/C | | met |
+| psrr_dc | at least 45 dB | 79.6 dB | 68.4 dB (ff_hot) | met |
+| psrr_1khz | at least 45 dB | 50.3 dB | 49.2 dB (ss_cold) | met |
 | supply_current | at most 40 uA | 29.6 uA | | met |
 | disabled_current | at most 100 nA | 0.10 nA | 9.1 nA (ff_hot) | met |
-| phase_margin | at least 55 deg | 57.9 deg | 57.4 deg (ff_hot) | met |
-| startup_settle, 10 us ramp | at most 20 us | 11.8 us | 14.1 us (ss_cold) | met |
-| startup_no_stall, 10 us to 1 ms ramps | at most 1 % | 0.0003 % | 0.0003 % | met |
+| phase_margin | at least 55 deg | 60.5 deg | 60.4 deg (ff_hot) | met |
+| startup_settle, 10 us ramp | at most 20 us | 12.1 us | 14.3 us (ss_cold) | met |
+| startup_no_stall, 10 us to 1 ms ramps | at most 1 % | 0.0001 % | 0.0003 % (ss_cold) | met |
 | model_agreement | at most 1 mV | | | model not built, pending |
-| noise_0p1_10hz (stretch) | at most 25 uVrms | 43.0 uVrms | 47.6 uVrms (ff_hot) | missed, pending |
+| search_trimmed_error | at most 2 mV | | | search not built, pending |
+| logic_bench, logic_reset, flow_* | | | | search logic not built, pending |
+| noise_0p1_10hz (stretch) | at most 25 uVrms | 43.0 uVrms | 47.5 uVrms (ff_hot) | missed, pending |
 
-The project's own rows come from a second reading of the plan (doc/design_review.rst).
+The drawn core has its own sign-off, `signoff run signoff/bgr_core.toml -j 2` at commit
+e2ac97e: SIGNOFF PASS, with no DRC error in KLayout or Magic, an LVS match in netgen, and
+core_function (VREF at code 32, whole circuit with the core extracted) at 1.2003, 1.1865
+and 1.2405 V at tt, ss_cold and ff_hot. The core is 14,224 um2 (bgr_core.area_um2),
+against 30,000 um2 in the area budget.
+
+The project's own rows come from the readings of the plan (doc/design_review.rst), from
+the same run.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| sheet_skew_untrimmed (tt only) | within ±48 mV | -65.3 and +90.6 mV | | missed, pending |
-| sheet_skew_trimmed (tt only) | at most 2 mV | 29.9 mV | | missed, pending |
-| sheet_skew_tc (tt only) | at most 25 ppm/C | 110.7 ppm/C | | missed, pending |
-| pgood_early_enable | at most 15 % | 7.0 % | 7.0 % (tt) | met |
-| pgood_early_ramp | at most 15 % | 8.9 % | 13.4 % (ff_hot, 10 us ramp) | met |
-| startup_with_offset, ±1 mV (ss_cold only) | at most 1 % | | 0.0002 % | met |
-| phase_margin_inner | at least 55 deg | 58.2 deg | 58.2 deg (tt) | met |
+| sheet_skew_untrimmed (tt only) | within ±48 mV | +90.6 and -65.2 mV | | out of reach, pending |
+| sheet_skew_trimmed (tt only) | at most 2 mV | 27.0 and 30.1 mV | | out of reach, pending |
+| sheet_skew_tc (tt only) | at most 25 ppm/C | 85.5 and 110.9 ppm/C | | out of reach, pending |
+| pgood_early_enable | at most 15 % | 12.2 % | 12.2 % (tt) | met |
+| pgood_early_ramp | at most 15 % | 13.8 % | 13.8 % (tt, 10 us ramp) | met |
+| startup_with_offset, ±1 mV (ss_cold only) | at most 1 % | | 0.0004 % | met |
+| phase_margin_inner | at least 55 deg | 60.0 deg | 59.8 deg (ss_cold) | met |
+
+Two planted faults are run by signoff on a copy: the start-up pull-down removed, which
+startup_no_stall catches at every corner on the 10 us ramp, and one Q2 emitter left off its
+net in the layout script, which LVS catches.
+
+### Sheet skew
+
+The kit's resistor corners move every material together, but res_high_po and the second
+material come from different process steps. The sheet-skew rows put them at opposite ends
+of the kit's range. Three cores were run through the trim bench for them, on the schematic
+at tt (`make skew-attempts`, records in doc/sheet_skew/):
+
+| second material | untrimmed | after trim | TC after trim | TC without skew, tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| res_generic_nd at 0.74 (product) | +90.6, -65.2 mV | 27.0, 30.1 mV | 85.5, 110.9 ppm/C | 2.6 / 4.3 / 2.4 ppm/C |
+| res_iso_pw at 0.09, well on vbg | +24.4, -18.0 mV | 0.25, 0.33 mV | 58.7, 43.9 ppm/C | 1.6 / 12.0 / 14.3 ppm/C |
+| res_generic_pd at 0.44 | +79.1, -59.6 mV | 18.6, 21.9 mV | 71.0, 86.3 ppm/C | 1.2 / 4.6 / 6.6 ppm/C |
+
+No core holds sheet_skew_tc, because one trim reading at 27 C cannot tell a sheet-ratio
+error from a V_BE error. res_iso_pw meets the other two, but it costs 12 to 14 ppm/C at the
+corners, makes no thermal noise in the kit's models, and runs in ngspice only on a copy of
+the kit device without its junction rs (doc/design_notes.rst). The product keeps
+res_generic_nd, and the three rows stay printed as unmet with the three attempts as their
+record.
 
 ## Ports
 
@@ -83,41 +118,61 @@ The project's own rows come from a second reading of the plan (doc/design_review
 ## Using it
 
 ```
-make sim     # the whole circuit at typical: prints VREF and PGOOD
+make sim     # the whole circuit at typical, core extracted: prints VREF and PGOOD
 make test    # unit tests, then signoff run on each configuration
 ```
 
-Both need ngspice with libngspice, python3, make and the `signoff` command, and
-the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs make, rsync and python3 where
-they are missing and then calls `make test`.
+Both draw the core first (`make layout`), and need ngspice with libngspice, Magic,
+python3, make and the `signoff` command, with the SKY130 kit under `$PDK_ROOT`.
+`.ci/run` installs make, rsync and python3 where they are missing and then calls
+`make test`. Two longer runs stay outside CI, with their results committed:
+`make crossings` (doc/crossings.rst) and `make skew-attempts` (doc/sheet_skew/).
 
 `signoff` is the project's sign-off tool and the project needs it. It runs every
-bench of `signoff/ramflat.toml` at the specification's corners and judges each
-figure against the locked rows in `signoff/ramflat.limits.toml`, a copy of the
-lock made with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
+bench of `signoff/ramflat.toml` and `signoff/bgr_core.toml` at the specification's
+corners and judges each figure against the locked rows in `signoff/*.limits.toml`,
+copies of the lock made with `rsync -rl --exclude pending ../shared/lock/ .` and
+never edited.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints.
 
 ## Resistor substitution
 
-The specification splits the PTAT resistor between res_high_po and res_xhigh_po.
-In ngspice the kit's res_xhigh_po body is a voltage-dependent expression, which
-ngspice turns into a behavioural source that ignores the model's TC1 and TC2 and
-makes no thermal noise. A split fitted to its temperature coefficients could be
-neither simulated nor signed off, so the second material is res_generic_nd, the
-n+ diffusion resistor (TC1 1.422e-3/K against 0.514e-3/K for res_high_po). The
-share of res_generic_nd, 0.74, is derived in `doc/curvature_fit.rst`.
+The specification splits the PTAT resistor between res_high_po and res_xhigh_po. In the
+kit's continuous models, which signoff simulates, the res_xhigh_po body is a
+voltage-dependent expression and its TC1 and TC2 sit on a separate .model card. ngspice
+turns the expression into a behavioural source and drops that card's TC, and the source
+makes no thermal noise. A single 1 by 20 um res_xhigh_po at 1 V, run in ngspice with the
+continuous models at tt as signoff includes them, reads 42.39 kOhm at -40 C and 42.37 kOhm
+at 125 C, so it carries almost none of its TC in these simulations. A split
+fitted to its temperature coefficients could be neither simulated nor signed off, so the
+second material is res_generic_nd, the n+ diffusion resistor (TC1 1.422e-3/K against
+0.514e-3/K for res_high_po). Its share, 0.74, is derived in doc/curvature_fit.rst.
+
+## Layout
+
+![bgr_core layout](doc/bgr_core_layout.png)
+
+Only bgr_core is drawn. layout/bgr_core.tcl places the kit's generated devices in Magic
+and wires them with straight segments: the 5 by 5 pnp_05v5 array in common centroid with
+Q1 in the centre and a guard ring (lower right), the input pair ABBA between dummies
+(lower left), and above them R_A and R_B in res_high_po and res_generic_nd, interdigitated
+with dummies at both ends, with R1, R_g and R_h in line. Every port is labelled on metal
+in the top cell. `make layout` writes build/layout/bgr_core.gds, and `make layout-png`
+redraws the picture with layout/plot_layout.py. The core is 14,224 um2.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top `ramflat` |
-| benches/ | ngspice decks: function, supply, psrr, loop, startup, noise |
+| benches/ | ngspice decks: function, supply, psrr, loop, startup, noise, with the shared top and pin loads |
 | trim/ | the production trim procedure (Python, one ngspice session a part) |
-| signoff/ | `ramflat.toml`, the copied lock and `pending` |
-| doc/ | curvature fit, design review, design notes |
-| tests/ | unit tests of the trim arithmetic and session, with their decks in tests/cases/ |
+| layout/ | the Magic script of bgr_core and its plot script |
+| signoff/ | `ramflat.toml`, `bgr_core.toml`, the copied lock and `pending` |
+| crossings/ | the crossing corners and their run script (`make crossings`) |
+| doc/ | curvature fit, design review, design notes, crossings table, sheet-skew attempts |
+| tests/ | unit tests of the trim arithmetic, session and bench top, decks in tests/cases/, planted faults in tests/faults/ |
 
-Not built yet: the real-number model, the bgr_core layout and the planted faults.
-They are listed in `signoff/pending`.
+Not built yet: the real-number model, the built-in trim search and its logic, and the
+planted faults that go with them. They are listed in `signoff/pending`.
