@@ -19,10 +19,11 @@ xtail_a tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.
 xtail_b tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * compensation
-* 1.9 pF with 45 kOhm in series puts the zero near 1.9 MHz. A larger resistor moves
+* 2.2 pF with 45 kOhm in series puts the zero near 1.6 MHz. 2.2 pF holds the margin at
+* ss with low passives, where the unity gain reaches 0.34 MHz. A larger resistor moves
 * the zero down but brings the pole of the resistor and the pgate capacitance (about
 * 3 pF) down with it, and the local Miller loop around M_core loses its margin first.
-xcc vref comp sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcc vref comp sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 xrz comp pgate vss sky130_fd_pr__res_high_po w=1.41 l=195
 
 * disable

@@ -12,15 +12,20 @@
 
 * sense inverter
 * The load pfets have their gates on VSS, so the threshold is an nfet VGS against a
-* fixed current, 0.81 V at ss_cold to 0.88 V at ff_hot. A VREF-gated pfet would put
-* it near 0.6 V at ss_cold, below the 0.72 V the amplifier needs there before the
-* pnps give it any input. Four L=10 pfets in series replace one long device because
-* W=0.42 L=20 fails the BSIM parameter check at ss. They draw 0.15 to 0.4 uA once
-* VREF is up.
-xload_1 load_1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_2 load_2 vss load_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_3 load_3 vss load_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_4 kick vss load_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fixed current. A VREF-gated pfet would put it near 0.6 V at ss_cold, below the
+* 0.72 V the amplifier needs there before the pnps give it any input. The loads are
+* lvt because standard pfets, slow and at 125 C, cannot lift kick while VDD is between
+* 0.55 and 0.7 V on a slow ramp, and PGOOD then rose with VREF at 0 V. The lvt
+* current is held down by eight L=10 devices in series, because W=0.42 L=20 fails
+* the BSIM parameter check at ss.
+xload_1 load_1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_2 load_2 vss load_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_3 load_3 vss load_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_4 load_4 vss load_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_5 load_5 vss load_4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_6 load_6 vss load_5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_7 load_7 vss load_6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_8 kick vss load_7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense kick vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pgate pull-down

@@ -4,6 +4,8 @@
 set config crossings/crossings.toml
 set out build/crossings
 set doc doc/crossings.rst
+# cores for each signoff sim (CROSSINGS_JOBS, 2 when unset)
+set jobs [expr {[info exists env(CROSSINGS_JOBS)] ? $env(CROSSINGS_JOBS) : 2}]
 
 # benches and the blocks they cover
 set benches {
@@ -37,14 +39,14 @@ proc corners {config} {
 
 # one signoff sim; its printed row lines as table rows
 proc run {crossing label bench {at {}}} {
-    global config out
+    global config out jobs
     set name [join [list $bench $crossing {*}[string map {= _} $at]] .]
     set extra [lmap setting $at {list --at $setting}]
     set extra [concat {*}$extra]
     file mkdir $out/logs
     set log $out/logs/$name.log
     set code 0
-    if {[catch {exec signoff sim $config $bench --corner $crossing --samples 0 -j 2 {*}$extra \
+    if {[catch {exec signoff sim $config $bench --corner $crossing --samples 0 -j $jobs {*}$extra \
             --out $out/$name >& $log} message options]} {
         set code [lindex [dict get $options -errorcode] end]
     }
@@ -129,7 +131,7 @@ $tree. The run took $minutes minutes.
 The specification's rows are run once at the corners between the three locked
 ones, outside CI. Each crossing is a corner of ``crossings/crossings.toml`` and
 every bench is run alone at it with
-``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0 -j 2``.
+``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0 -j $jobs``.
 The figures, limits and verdicts below are the lines that signoff printed. They
 come from ngspice with the kit's continuous models, with bgr_core extracted from
 ``build/layout/bgr_core.gds`` and every other block on its schematic. signoff

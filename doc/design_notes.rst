@@ -204,3 +204,35 @@ too, and leakage at 125 C pulls the comparator outputs low, which reads as a
 pass. The start-up kick node needs no bias and stays high until VREF passes
 the start-up threshold, so a pull-down on it now clears the good node. The
 largest VREF error while PGOOD is high on that ramp fell from 100 % to 0.07 %.
+
+Crossings
+---------
+
+The first crossings run (``make crossings`` at commit 1bd14bf, bgr_core
+extracted) found two failures of the circuit besides the sheet-skew rows.
+
+**PGOOD high with VREF at 0 V when slow and hot.** With slow pfets at 125 C and
+1.62 V (ss and fs), on a 1 ms ramp, the start-up load of four standard pfets
+could not lift kick while VDD was between 0.55 and 0.7 V, so kick stayed at
+0.1 to 0.25 V. The starved pgood comparators leaked low and PGOOD rose with
+VREF at 0 V (99.9 % against 15 %). The load is now eight pfet_01v8_lvt devices,
+L = 10 each, in series, which gives 0.08 % at both crossings. Four lvt devices
+were enough for PGOOD, but at ff_hot the lvt tie then leaked, which cut the DC
+loop gain from 53.8 to 37.4 dB and moved VREF by 1 mV. ss_cold with its temperature raised to 125 C reproduces the case, and
+it is kept as the row ``pgood_early_ramp_hot`` (0.11 % on the 1 ms ramp).
+
+**Phase margin short with slow transistors and low passives.** At ss, 1.62 V,
+-40 C with resistors and capacitors low, the unity gain rose to 0.34 MHz
+(0.23 MHz at ss_cold) and the margin was 53.4 degrees. Cc went from 31 by 31
+to 33 by 33 um (1.9 to 2.2 pF), which gives 57.2 degrees there and 63.7 to 64.5
+at the three locked corners. The price is psrr_1khz at ss_cold, 49.2 to
+48.2 dB, and a unity gain of 0.21 MHz at ss_cold, below the 0.25 MHz aimed for
+in the plan. phase_margin_inner is lowest at ss_cold, 58.2 degrees.
+
+The same run gave 13.8 ppm/C after trim at sf (7.7 at fs), against 2.4 to
+4.3 ppm/C at tt, ss and ff. The limit there is the 25 ppm/C of tc_corners. At
+sf with code 34 VREF rises steadily from 1.1992 to 1.2018 V over temperature,
+and neither the pair offset nor the start-up kick explains it. The trim bench
+also failed at ff with 1.62 V and the sheets skewed (+1): its temperature sweep
+met a singular matrix at a pnp emitter with KLU, and ran without KLU (-56.95 mV
+untrimmed, 71.9 ppm/C after trim). That run is kept in the table as a failure.
