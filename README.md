@@ -30,8 +30,8 @@ load.
 
 ## Results
 
-The whole-circuit figures come from `signoff run signoff/ramflat.toml -j 4` at commit
-e2ac97e. In that run bgr_core is extracted from its layout (capacitance only, made by
+The whole-circuit figures come from `signoff run signoff/ramflat.toml -j 2` at commit
+ce124ab. In that run bgr_core is extracted from its layout (capacitance only, made by
 `make layout`) and the other blocks are their SPICE schematics, with the kit's continuous
 models in ngspice. signoff labels these rows "on the schematic" because the other blocks
 are not drawn. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
@@ -42,19 +42,19 @@ capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Mismatch rows use 30 fixed
 | function_typical, VREF at code 32 | 1.152 to 1.248 V | 1.2003 V | | met |
 | function_corners | 1.152 to 1.248 V | 1.2003 V | 1.2405 V (ff_hot) | met |
 | pgood_on | at least 0.9 VDD | 1.00 VDD | 1.00 VDD | met |
-| pgood_off | within ±0.1 VDD | -8.4e-8 VDD | -1.2e-7 VDD (ss_cold) | met |
+| pgood_off | within ±0.1 VDD | 2.5e-7 VDD | 2.5e-7 VDD (tt) | met |
 | untrimmed_spread, mean ± 3 sigma | within ±48 mV | -9.7 to 9.0 mV | -28.3 to 37.2 mV (ss_cold, ff_hot) | met |
 | trimmed_error | at most 2 mV | 0.81 mV | 1.39 mV (ff_hot) | met |
 | trim_monotonic, smallest step | above 0 mV | 1.45 mV | 1.34 mV (ss_cold) | met |
 | tc_typical | at most 12 ppm/C | 2.6 ppm/C | | met |
 | tc_corners | at most 25 ppm/C | 2.6 ppm/C | 4.3 ppm/C (ss_cold) | met |
 | tc_mismatch (stretch) | at most 30 ppm/C | 25.6 ppm/C | | met |
-| psrr_dc | at least 45 dB | 79.6 dB | 68.4 dB (ff_hot) | met |
-| psrr_1khz | at least 45 dB | 50.3 dB | 49.2 dB (ss_cold) | met |
+| psrr_dc | at least 45 dB | 79.6 dB | 70.8 dB (ff_hot) | met |
+| psrr_1khz | at least 45 dB | 49.3 dB | 48.2 dB (ss_cold) | met |
 | supply_current | at most 40 uA | 29.6 uA | | met |
 | disabled_current | at most 100 nA | 0.10 nA | 9.1 nA (ff_hot) | met |
-| phase_margin | at least 55 deg | 60.5 deg | 60.4 deg (ff_hot) | met |
-| startup_settle, 10 us ramp | at most 20 us | 12.1 us | 14.3 us (ss_cold) | met |
+| phase_margin | at least 55 deg | 63.8 deg | 63.7 deg (ff_hot) | met |
+| startup_settle, 10 us ramp | at most 20 us | 11.1 us | 13.2 us (ss_cold) | met |
 | startup_no_stall, 10 us to 1 ms ramps | at most 1 % | 0.0001 % | 0.0003 % (ss_cold) | met |
 | model_agreement | at most 1 mV | | | model not built, pending |
 | search_trimmed_error | at most 2 mV | | | search not built, pending |
@@ -62,9 +62,9 @@ capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Mismatch rows use 30 fixed
 | noise_0p1_10hz (stretch) | at most 25 uVrms | 43.0 uVrms | 47.5 uVrms (ff_hot) | missed, pending |
 
 The drawn core has its own sign-off, `signoff run signoff/bgr_core.toml -j 2` at commit
-e2ac97e: SIGNOFF PASS, with no DRC error in KLayout or Magic, an LVS match in netgen, and
+ce124ab: SIGNOFF PASS, with no DRC error in KLayout or Magic, an LVS match in netgen, and
 core_function (VREF at code 32, whole circuit with the core extracted) at 1.2003, 1.1865
-and 1.2405 V at tt, ss_cold and ff_hot. The core is 14,224 um2 (bgr_core.area_um2),
+and 1.2405 V at tt, ss_cold and ff_hot, labelled extracted (layout) by signoff. The core is 14,224 um2 (bgr_core.area_um2),
 against 30,000 um2 in the area budget.
 
 The project's own rows come from the readings of the plan (doc/design_review.rst), from
@@ -75,10 +75,11 @@ the same run.
 | sheet_skew_untrimmed (tt only) | within ±48 mV | +90.6 and -65.2 mV | | out of reach, pending |
 | sheet_skew_trimmed (tt only) | at most 2 mV | 27.0 and 30.1 mV | | out of reach, pending |
 | sheet_skew_tc (tt only) | at most 25 ppm/C | 85.5 and 110.9 ppm/C | | out of reach, pending |
-| pgood_early_enable | at most 15 % | 12.2 % | 12.2 % (tt) | met |
-| pgood_early_ramp | at most 15 % | 13.8 % | 13.8 % (tt, 10 us ramp) | met |
+| pgood_early_enable | at most 15 % | 9.0 % | 9.0 % (tt) | met |
+| pgood_early_ramp | at most 15 % | 11.5 % | 11.5 % (tt, 10 us ramp) | met |
+| pgood_early_ramp_hot, 1 ms ramp (ss_cold at 125 C only) | at most 15 % | | 0.11 % | met |
 | startup_with_offset, ±1 mV (ss_cold only) | at most 1 % | | 0.0004 % | met |
-| phase_margin_inner | at least 55 deg | 60.0 deg | 59.8 deg (ss_cold) | met |
+| phase_margin_inner | at least 55 deg | 58.7 deg | 58.2 deg (ss_cold) | met |
 
 Two planted faults are run by signoff on a copy: the start-up pull-down removed, which
 startup_no_stall catches at every corner on the 10 us ramp, and one Q2 emitter left off its
@@ -103,6 +104,19 @@ corners, makes no thermal noise in the kit's models, and runs in ngspice only on
 the kit device without its junction rs (doc/design_notes.rst). The product keeps
 res_generic_nd, and the three rows stay printed as unmet with the three attempts as their
 record.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at the corners between the locked
+ones: ss at 1.62 V and 125 C, ff at 1.62 V at -40 and 125 C, tt at 1.98 V and -40 C, ss
+transistors with passives low and ff with passives high, sf and fs at 1.62 V at both
+temperature ends, and the loop at ss_cold with TRIM 0, 32 and 63. Its table is
+doc/crossings.rst, from commit ce124ab with the core extracted: 194 of 226 rows are met.
+The 32 misses are the sheet-skew rows at every crossing, and the TC after trim at sf
+(13.8 ppm/C against the 12 ppm/C that tc_typical sets at tt; tc_corners allows 25). The
+first run found PGOOD high with VREF at 0 V on a slow ramp with slow pfets at 125 C, and
+53.4 degrees of phase margin at ss with low passives. Both were mended (doc/design_notes.rst),
+and the first is kept as the row pgood_early_ramp_hot.
 
 ## Ports
 
