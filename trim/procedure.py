@@ -76,10 +76,11 @@ def vref_at_code(session, code):
     return arithmetic.finite(session.vector("v(vref)"), 1, "VREF from ngspice")[0]
 
 
-def trim(session, law):
+def trim(session, law, curves=None):
     """Figures of one part: the reading, the code, the check, the code sweep and the TC.
 
-    law(error_mv) gives the designed VREF change from code 32 for every code.
+    law(error_mv) gives the designed VREF change from code 32 for every code. A dict given
+    as curves receives the two sweeps.
     """
     reading = vref_at_code(session, arithmetic.MIDDLE)
 
@@ -92,6 +93,8 @@ def trim(session, law):
     by_temperature = sweep(session, "temp", *SWEEP_C, "VREF against temperature")
     temperatures = [SWEEP_C[0] + SWEEP_C[2] * index for index in range(len(by_temperature))]
 
+    if curves is not None:
+        curves.update(by_code=by_code, temperatures=temperatures, by_temperature=by_temperature)
     return {
         "untrimmed_error_mv": (reading - arithmetic.TARGET_V) * 1e3,
         "trim_code": code,
@@ -128,15 +131,25 @@ def main():
         for setting in ("set num_threads=1", "set ngbehavior=hsa"):
             session.command(setting)
         session.command(f"source {deck}")
-        figures = trim(session, step_law.law_mv)
+        curves = {}
+        figures = trim(session, step_law.law_mv, curves)
     except (SimulationError, arithmetic.BadReading) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
     finally:
         log.close()
+    write_curves(Path(args.folder), curves)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def write_curves(folder, curves):
+    """VREF against code at 27 C and against temperature at the trimmed code, for the datasheet's plots."""
+    (folder / "vref_by_code.dat").write_text(
+        "".join(f"{code} {vref:.7f}\n" for code, vref in enumerate(curves["by_code"])))
+    (folder / "vref_by_temperature.dat").write_text(
+        "".join(f"{temp:g} {vref:.7f}\n" for temp, vref in zip(curves["temperatures"], curves["by_temperature"])))
 
 
 if __name__ == "__main__":
