@@ -42,3 +42,11 @@ layout-png: layout
 .PHONY: skew-attempts
 skew-attempts:
 	sh doc/sheet_skew/run_attempts.sh
+
+# trim_search: self-checking bench around the model, and the stock OpenROAD flow under build/flow
+.PHONY: logic flow
+logic:
+	tclsh logic/run.tcl
+
+flow:
+	tclsh flow/run.tcl

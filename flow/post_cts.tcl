@@ -1,0 +1,5 @@
+# Port delays follow the built tree: read the constraints again, then repair
+set ::clock_tree_built 1
+source $::env(TRIM_SEARCH_SDC)
+repair_timing_helper
+detailed_placement
