@@ -35,17 +35,18 @@ module trim_search_tb;
     int  corner = 0;
     real part_offset = 0.0;
     real comparator_offset = 0.0;
+    real vref_model;
     real vref;
 
-    always @* begin
+    always @*
         case (corner)
-            0:       vref = vref_tt;
-            1:       vref = vref_ss_cold;
-            default: vref = vref_ff_hot;
+            0:       vref_model = vref_tt;
+            1:       vref_model = vref_ss_cold;
+            default: vref_model = vref_ff_hot;
         endcase
-        vref = vref + part_offset;
-        below = vref + comparator_offset + (half ? HALF_STEP : 0.0) < REFIN;
-    end
+
+    always @* vref = vref_model + part_offset;
+    always @* below = vref + comparator_offset + (half ? HALF_STEP : 0.0) < REFIN;
 
     logic [13:0] start;
     int seed = 7;
