@@ -50,3 +50,14 @@ logic:
 
 flow:
 	tclsh flow/run.tcl
+
+# model parts for the logic bench: the model bench at each corner, then model/parts.svh
+MODEL_CONFIG ?= signoff/ramflat.toml
+MODEL_CORNERS := tt ss_cold ff_hot
+
+.PHONY: model-parts
+model-parts: layout
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(MODEL_CONFIG) model --corner $$corner --samples 0 -j 2 --out build/model-parts/$$corner || exit 1; \
+	done
+	$(PYTHON) model/parts.py build/model-parts
