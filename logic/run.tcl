@@ -2,7 +2,7 @@
 # Logic bench: trim_search around the model parts in Icarus
 
 set work [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/logic"}]
-set sources {rtl/trim_search.sv logic/trim_search_tb.sv}
+set sources {rtl/trim_search.sv model/ramflat.sv logic/trim_search_tb.sv}
 file mkdir $work
 
 # exec fails on a non-zero exit or on anything written to stderr, so both are folded into the log
@@ -17,14 +17,14 @@ proc step {log args} {
     }
 }
 
-foreach source $sources {
+foreach source [list {*}$sources model/parts.svh] {
     if {![file exists $source]} {
         puts stderr "missing: $source"
         exit 1
     }
 }
 
-step $work/compile.log iverilog -g2012 -Wall -o $work/trim_search_tb.vvp {*}$sources
+step $work/compile.log iverilog -g2012 -Wall -I model -o $work/trim_search_tb.vvp {*}$sources
 step $work/logic.log vvp -n $work/trim_search_tb.vvp
 
 # the bench's own figures, and nothing counts unless both are there

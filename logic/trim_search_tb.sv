@@ -1,5 +1,6 @@
 // Self-checking testbench of trim_search around model parts and a comparator with offset
 `timescale 1ns / 1ps
+`include "parts.svh"
 
 module trim_search_tb;
 
@@ -19,7 +20,7 @@ module trim_search_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // model parts, one for each corner
+    // model parts, one for each corner, searched at 27 C and the corner's supply
     logic [5:0] model_code;
     logic [5:0] sweep_code;
     logic       sweeping = 1'b0;
@@ -27,9 +28,9 @@ module trim_search_tb;
 
     always @* model_code = sweeping ? sweep_code : code;
 
-    vref_standin #(.STEP(1.475e-3)) part_tt      (.temp_c(27.0), .vdd(1.80), .code(model_code), .vref(vref_tt));
-    vref_standin #(.STEP(1.340e-3)) part_ss_cold (.temp_c(27.0), .vdd(1.62), .code(model_code), .vref(vref_ss_cold));
-    vref_standin #(.STEP(1.610e-3)) part_ff_hot  (.temp_c(27.0), .vdd(1.98), .code(model_code), .vref(vref_ff_hot));
+    ramflat_model `RAMFLAT_PART_TT      part_tt      (.temp_c(27.0), .vdd(1.80), .code(model_code), .vref(vref_tt));
+    ramflat_model `RAMFLAT_PART_SS_COLD part_ss_cold (.temp_c(27.0), .vdd(1.62), .code(model_code), .vref(vref_ss_cold));
+    ramflat_model `RAMFLAT_PART_FF_HOT  part_ff_hot  (.temp_c(27.0), .vdd(1.98), .code(model_code), .vref(vref_ff_hot));
 
     // comparator with offset
     int  corner = 0;
@@ -101,17 +102,19 @@ module trim_search_tb;
     // The comparator moves the threshold to REFIN less its offset, and the half step differs from
     // half the local step by a little, so codes within that difference of the nearest also pass.
     task automatic check_code(input logic [5:0] result);
-        real target, nearest, distance, step, slack;
+        real target, nearest, distance, slack;
         target = REFIN - comparator_offset;
         nearest = 1.0;
         for (int k = 0; k < 64; k++)
             if ($abs(levels[k] - target) < nearest)
                 nearest = $abs(levels[k] - target);
         distance = $abs(levels[result] - target);
-        step = result == 63 ? levels[63] - levels[62] :
-               result == 0 ? levels[1] - levels[0] :
-               (levels[result + 1] - levels[result - 1]) / 2.0;
-        slack = $abs(step - 2.0 * HALF_STEP) + 1e-6;
+        slack = 0.0;
+        if (result > 0)
+            slack = $abs(levels[result] - levels[result - 1] - 2.0 * HALF_STEP);
+        if (result < 63 && $abs(levels[result + 1] - levels[result] - 2.0 * HALF_STEP) > slack)
+            slack = $abs(levels[result + 1] - levels[result] - 2.0 * HALF_STEP);
+        slack = slack + 1e-6;
         if (distance > nearest + slack)
             fail($sformatf("code %0d is %.3f mV from the threshold, nearest code %.3f mV", result,
                            distance * 1e3, nearest * 1e3));
@@ -223,14 +226,4 @@ module trim_search_tb;
         $finish;
     end
 
-endmodule
-
-// stand-in VREF law until the fitted model is in place
-module vref_standin #(parameter real STEP = 1.5e-3) (
-    input  real        temp_c,
-    input  real        vdd,
-    input  logic [5:0] code,
-    output real        vref
-);
-    always @* vref = 1.200 + (code - 32.0) * STEP;
 endmodule
