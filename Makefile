@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: sim test unit signoff
 
 # whole circuit at typical: VREF and PGOOD
-sim: layout
+sim: layout cosim
 	signoff sim signoff/ramflat.toml function --corner tt --samples 0
 
 test: unit signoff
@@ -14,10 +14,20 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: layout
+signoff: layout cosim
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# trim_search for the search bench, run in ngspice through d_cosim
+COSIM_VVP := build/logic/trim_search_cosim.vvp
+
+.PHONY: cosim
+cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): rtl/trim_search.sv benches/trim_search_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ benches/trim_search_cosim.sv rtl/trim_search.sv
 
 # crossing corners, run once outside CI; rewrites doc/crossings.rst
 .PHONY: crossings

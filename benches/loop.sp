@@ -4,7 +4,7 @@
 * The main probe sits between the VREF net and the core's vref pin, so it breaks the core
 * feedback alone and leaves the Miller loop closed. The inner probe sits at the drain of
 * M_core, which every loop passes through, and shows the Miller loop around M_core.
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 vref pgood core_in drain sense_a sense_a ramflat_open
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 vref pgood search clk refin code0 code1 code2 code3 code4 code5 done core_in drain sense_a sense_a ramflat_open
 
 * probes, each a series voltage source and a shunt current source
 vmain vref core_in dc 0 ac 0
@@ -12,25 +12,17 @@ imain 0 vref dc 0 ac 0
 vinner drain vref dc 0 ac 0
 iinner 0 drain dc 0 ac 0
 
-* next-stage loads and pin drives, code given by the row's trim parameter
+* pin drives, code given by the row's trim parameter
 .param code=32
-cload vref 0 10p
-cpgood pgood 0 20f
 vdd vdd 0 dc {vdd}
 ven en_drive 0 dc {vdd}
-ren en_drive en 1k
 vtrim0 trim0_drive 0 dc {vdd * (floor(code / 1) - 2 * floor(code / 2))}
 vtrim1 trim1_drive 0 dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vtrim2 trim2_drive 0 dc {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vtrim3 trim3_drive 0 dc {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vtrim4 trim4_drive 0 dc {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vtrim5 trim5_drive 0 dc {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-rtrim0 trim0_drive trim0 1k
-rtrim1 trim1_drive trim1 1k
-rtrim2 trim2_drive trim2 1k
-rtrim3 trim3_drive trim3 1k
-rtrim4 trim4_drive trim4 1k
-rtrim5 trim5_drive trim5 1k
+.include pins.spice
 
 .control
 set num_threads=1

@@ -1,16 +1,11 @@
-* Ramflat next-stage loads and pin drives
+* Ramflat next-stage loads and pin drives, with the search idle
 * Each deck defines vdd and the sources en_drive and trim0_drive .. trim5_drive.
+.include loads.spice
 
-* next-stage loads
-cload vref 0 10p
-cpgood pgood 0 20f
+* search idle: SEARCH and CLK low, REFIN held at 1.200 V
+vsearch search_drive 0 dc 0
+vclk clk_drive 0 dc 0
+vrefin refin_drive 0 dc 1.2
 
-* pin drives
-* A 1 kOhm source impedance stands for the on-chip driver and routing of each CMOS input.
-ren en_drive en 1k
-rtrim0 trim0_drive trim0 1k
-rtrim1 trim1_drive trim1 1k
-rtrim2 trim2_drive trim2 1k
-rtrim3 trim3_drive trim3 1k
-rtrim4 trim4_drive trim4 1k
-rtrim5 trim5_drive trim5 1k
+* The logic stays unpowered while SEARCH is low, so it enters as its pins and rail alone.
+.include trim_search_idle.spice

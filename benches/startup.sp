@@ -6,7 +6,7 @@
 .csparam supply_level={vdd}
 .csparam ramp_time={ramp}
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 vref pgood vref vref sense_ladder sense_core ramflat_open
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 vref pgood search clk refin code0 code1 code2 code3 code4 code5 done vref vref sense_ladder sense_core ramflat_open
 * The offset sits between the ladder and the core's sense_a pin, so it holds for an extracted core too.
 voffset sense_ladder sense_core dc {vos}
 .include pins.spice

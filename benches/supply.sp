@@ -1,4 +1,4 @@
-* Ramflat supply current: enabled from a transient, disabled at TRIM 0 and 63
+* Ramflat supply current: enabled from a transient, disabled at TRIM 0 and 63 with SEARCH low and high
 .include ../cells/ramflat.spice
 .include dut.spice
 .csparam supply_level={vdd}
@@ -39,14 +39,41 @@ alter vtrim4 dc = $&supply_level
 alter @vtrim5[pwl] = [ 0 $&supply_level 1 $&supply_level ]
 op
 let off_code63 = abs(i(vdd))
+set off_code63 = "$&off_code63"
+
+* disabled with SEARCH high, at TRIM 63 and then TRIM 0
+alter vsearch dc = $&supply_level
+op
+let off_search63 = abs(i(vdd))
+set off_search63 = "$&off_search63"
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+alter vtrim4 dc = 0
+alter @vtrim5[pwl] = [ 0 0 1 0 ]
+op
+let off_search0 = abs(i(vdd))
 let off_code0 = $off_code0
+let off_code63 = $off_code63
+let off_search63 = $off_search63
 let idd_off_code0_na = off_code0 * 1e9
 let idd_off_code63_na = off_code63 * 1e9
 echo "idd_off_code0_na = $&idd_off_code0_na"
 echo "idd_off_code63_na = $&idd_off_code63_na"
-if off_code0 gt off_code63
-  let idd_off_na = idd_off_code0_na
+if off_search63 gt off_search0
+  let idd_off_search_na = off_search63 * 1e9
 else
+  let idd_off_search_na = off_search0 * 1e9
+end
+echo "idd_off_search_na = $&idd_off_search_na"
+
+* the largest of the four
+let idd_off_na = idd_off_search_na
+if idd_off_code0_na gt idd_off_na
+  let idd_off_na = idd_off_code0_na
+end
+if idd_off_code63_na gt idd_off_na
   let idd_off_na = idd_off_code63_na
 end
 echo "idd_off_na = $&idd_off_na"

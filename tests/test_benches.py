@@ -41,5 +41,21 @@ class OpenTop(unittest.TestCase):
             subcircuit(ROOT / "cells" / "ramflat.spice", "nosuchcell")
 
 
+class SearchLogicViews(unittest.TestCase):
+    """The Icarus view of trim_search and its unpowered view must fit the top alike."""
+
+    def test_views_share_their_ports(self):
+        cosim, _ = subcircuit(ROOT / "benches" / "trim_search_cosim.spice", "trim_search")
+        idle, _ = subcircuit(ROOT / "benches" / "trim_search_idle.spice", "trim_search")
+        self.assertEqual(cosim, idle)
+
+    def test_top_instance_fits_the_views(self):
+        ports, _ = subcircuit(ROOT / "benches" / "trim_search_idle.spice", "trim_search")
+        _, elements = subcircuit(ROOT / "cells" / "ramflat.spice", "ramflat")
+        instances = [line for line in elements if line[-1] == "trim_search"]
+        self.assertEqual(len(instances), 1)
+        self.assertEqual(len(instances[0]) - 2, len(ports))
+
+
 if __name__ == "__main__":
     unittest.main()
