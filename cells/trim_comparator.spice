@@ -7,10 +7,11 @@
 
 * input selection
 * The VREF input is opened while off, so the large pair never loads VREF outside a search.
-* It is then parked at REFIN, which keeps the charge step small when the search connects it.
-* lvt pfets, because a 1.2 V input leaves a plain pfet under 0.2 V of overdrive.
+* It is then parked near REFIN, which keeps the charge step small when the search connects it.
+* The park is an nfet, since a pfet there, with the supply still low, tied REFIN to VREF
+* through both switches and lifted PGOOD early on a VDD ramp.
 xvref_switch in_vref off vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpark in_vref on refin vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark in_vref off refin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias
 * A leg of its own takes nbias into a local diode. The output stage swings the sinks'
