@@ -71,3 +71,8 @@ model-parts: layout
 	  signoff sim $(MODEL_CONFIG) model --corner $$corner --samples 0 -j 2 --out build/model-parts/$$corner || exit 1; \
 	done
 	$(PYTHON) model/parts.py build/model-parts
+
+# datasheet curves from the benches, run once outside CI; rewrites doc/plots/*.png
+.PHONY: plots
+plots: layout cosim
+	tclsh doc/plots/run.tcl

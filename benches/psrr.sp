@@ -21,6 +21,8 @@ ac dec 20 0.1 10meg
 let rejection = -db(v(vref))
 meas ac rejection_dc find rejection at=0.1
 meas ac rejection_1khz find rejection at=1k
+* curve for the datasheet
+wrdata psrr_curve.dat rejection
 
 * An operating point away from regulation would show a large false rejection, so it reads as 0 dB.
 let vref_op_v = $vref_op

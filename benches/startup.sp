@@ -41,6 +41,8 @@ alter @vtrim5[pwl] = [ 0 0 $&ramp_time $&supply_level ]
 let stop_time = ramp_time + 40u
 let step_limit = 50n
 tran 10n $&stop_time 0 $&step_limit
+* curve for the datasheet
+wrdata startup_curve.dat v(vdd) v(vref) v(pgood)
 let vref_op_v = $vref_op
 let stop_time = ramp_time + 40u
 let vref_end = v(vref)[length(v(vref)) - 1]
