@@ -7,11 +7,13 @@ set doc doc/plots
 set corners {tt ss_cold ff_hot}
 file mkdir $out $doc
 
-# one bench at one corner; a failed run stops the script
+# one bench at one corner
+# signoff sim exits 1 when a row is missed (the sheet-skew rows at tt always are), so the
+# exit code is ignored here and each curve file is checked instead.
 proc run {bench corner args} {
     global config out
     set folder $out/$bench.$corner
-    exec signoff sim $config $bench --corner $corner --samples 0 -j 2 {*}$args --out $folder >& $out/$bench.$corner.log
+    catch {exec signoff sim $config $bench --corner $corner --samples 0 -j 2 {*}$args --out $folder >& $out/$bench.$corner.log}
     return $folder/spec/$bench
 }
 
