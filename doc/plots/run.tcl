@@ -31,6 +31,7 @@ proc plot {name script} {
     set file [open "|gnuplot" w]
     puts $file "set terminal pngcairo size 640,400 font 'sans,10'"
     puts $file "set output '$doc/$name.png'"
+    puts $file "set termoption noenhanced"
     puts $file "set grid"
     puts $file $script
     close $file
