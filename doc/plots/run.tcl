@@ -73,7 +73,7 @@ set title 'PSRR, VDD to VREF, code 32 (schematic, core extracted, $commit)'
 set xlabel 'frequency (Hz)'
 set ylabel 'PSRR (dB)'
 set logscale x
-set format x '10^{%T}'
+set format x '%g'
 set key bottom left
 plot [join $psrr {, }]"
 
