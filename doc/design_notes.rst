@@ -239,3 +239,35 @@ where its temperature sweep met a singular matrix at a pnp emitter with KLU.
 The second run, at commit ce124ab, completed there. That run gives the table
 in doc/crossings.rst: every row that the crossings miss is a sheet-skew row or
 the TC at sf.
+
+Model and built-in search
+-------------------------
+
+**An ideal amplifier stalled the model's core bench.** The model bench first held
+the core's taps equal with a high-gain controlled source, and ngspice settled in
+the zero-current state. The bench now forces VREF and finds the tap balance in
+two flat passes and a polynomial pass, so no ideal amplifier sits in the core.
+
+**The production step law is not the model's.** The model fits its own step and
+bow from the 64-code sweep of the ladder, because the straight 1.5 mV law of
+the production trim is about 0.4 mV off at the end codes at tt. The fitted
+shares of res_generic_nd also fold in the TC-free heads, so they read 0.83 to
+0.87 rather than the drawn 0.74.
+
+**The search comparator made VREF oscillate.** Its output stage kicked nbias,
+which moved VREF by about 4 mV around the trip. The comparator now takes its
+tail bias from a local diode leg.
+
+**The comparator leaked with EN low.** It drew 31 nA when off. A footer and a
+load cut-off bring it to 0.6 nA.
+
+**REFIN reached VREF while the supply ramped.** A pfet park switch tied the
+comparator's VREF input to REFIN while VDD was low, which pulled VREF with it, so
+pgood_early_ramp read 17.8 % and pgood_early_ramp_hot 52 % at ss_cold. The park
+switch is an nfet, and both rows are met again.
+
+**Icarus runs one analysis per ngspice process.** A second analysis in the same
+run stops d_cosim with "This VVP simulation has already run". Only the search
+bench runs the logic in Icarus. Every other bench uses an unpowered view of
+trim_search (benches/trim_search_idle.spice) with the same rail load, output
+drivers and pin capacitance, as the logic is whenever SEARCH is low.

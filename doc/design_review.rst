@@ -199,9 +199,11 @@ SPICE. DR16 rests on a hand model of the cell, described below its table.
      - blocks ``search_trimmed_error``
      - rule: a last decision against a half-step offset rounds to the nearer
        code, and the logic bench accepts each code only inside the window that
-       the comparator offset allows. Not built yet.
-     - logic bench over model parts with offsets of both signs, search bench at
-       every corner (not built yet, in signoff/pending)
+       the comparator offset allows. trim_search makes a seventh decision with
+       half a step (about 0.73 mV) added to VREF in the comparator.
+     - logic bench over the model parts of three corners with offsets of
+       -0.6 to +0.6 mV (``logic_bench``), search bench at every corner
+       (``search_trimmed_error``)
    * - DR18
      - The search logic is reset only while its rail is off. If reset,
        header and isolation all move on the edge of SEARCH, the virtual rail
@@ -209,20 +211,21 @@ SPICE. DR16 rests on a hand model of the cell, described below its table.
        DONE high with code 22 at once.
      - blocks ``search_trimmed_error`` on silicon, and Icarus and d_cosim do
        not show it
-     - rule: reset comes from the always-on search_gate and is released two CLK
-       edges after the rail is up; isolation is lifted after that. Not built
-       yet.
-     - logic bench with every flop forced to x when SEARCH rises, search bench
-       with SEARCH raised before and after EN (not built yet)
+     - reset comes from search_gate and is released on the second falling CLK
+       edge after SEARCH, EN, PGOOD and the rail are all up; CODE, DONE and
+       half stay isolated until then.
+     - logic bench with every flop forced to x and to random states in reset
+       (``logic_reset``), search bench with SEARCH raised before EN
+       (``search_before_enable``)
    * - DR19
      - The search can start before VREF has settled. With SEARCH high before
        EN, the first CLK edge comes within 10 us while VREF is still starting,
        the MSB decision is kept and the result is 10 mV high.
      - blocks ``search_trimmed_error``
-     - rule: reset is released only after PGOOD has been high for one CLK
-       period. Not built yet.
-     - search bench with SEARCH before EN and an EN pulse during a search (not
-       built yet)
+     - reset is released only after PGOOD has been high for one CLK period,
+       and EN low clears it.
+     - search bench with SEARCH before EN (``search_before_enable``) and a
+       5 us EN pulse during a search (``search_enable_pulse``)
    * - DR20
      - The phase-margin budget did not close. The schematic gave 57.4 degrees
        at ff_hot against a 58 degree budget, which left 2.4 degrees for the

@@ -1,0 +1,338 @@
+Ramflat datasheet
+=================
+
+Ramflat is a 1.200 V bandgap reference hard macro for SKY130 microcontrollers. It
+serves as the reference of the ADC and of the core LDO. A Kuijk core with a 1:24
+pnp_05v5 pair cancels the T ln T curvature of V_BE with the different temperature
+coefficients of its two gain-resistor materials, so a part trimmed once at 27 C
+stays within a few ppm/C from -40 to 125 C. A 6-bit ladder trims VREF in 1.5 mV
+steps, a power-good flag tells the system when VREF is up, and a built-in search
+finds the trim code against a tester reference with no ADC in the loop.
+
+Every figure below is labelled with where it comes from: *schematic* is the whole
+circuit in ngspice with the kit's continuous models, with bgr_core extracted from
+its layout (capacitance only) and the other blocks as drawn schematics;
+*extracted* is a figure that signoff labels on the extracted core alone; *model*
+is the real-number model. Each table names its run.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 56
+
+   * - port
+     - direction
+     - level
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, 0 V
+     - single supply; VSS also carries the substrate and the pnp collectors
+   * - EN
+     - in
+     - CMOS
+     - high enables the macro; low leaves leakage only
+   * - TRIM[5:0]
+     - in
+     - CMOS, static
+     - trim code; 32 is the middle and a larger code gives a higher VREF
+   * - VREF
+     - out
+     - 1.200 V after trim
+     - drives up to 10 pF with no DC load
+   * - PGOOD
+     - out
+     - CMOS
+     - high once VREF is up; low while EN is low
+   * - SEARCH
+     - in
+     - CMOS
+     - low: TRIM drives the ladder; high: the built-in search runs
+   * - CLK
+     - in
+     - CMOS, at most 100 kHz
+     - search clock, one bit a period
+   * - REFIN
+     - in
+     - analog, 1.200 V
+     - tester reference during the search; a gate input only
+   * - CODE[5:0], DONE
+     - out
+     - CMOS
+     - code found by the search, valid while DONE is high; low outside a search
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - condition
+     - minimum
+     - typical
+     - maximum
+   * - VDD
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - load on VREF
+     -
+     - 10 pF
+     - 10 pF, no DC load
+   * - CLK during a search
+     -
+     -
+     - 100 kHz
+
+Electrical characteristics
+--------------------------
+
+The figures come from ``.ci/run`` on a clean clone at commit a6713c3 (``signoff run
+signoff/ramflat.toml``), over tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Minimum and maximum
+are over the three corners, and typical is tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 9 12 9 8 12
+
+   * - parameter
+     - conditions
+     - minimum
+     - typical
+     - maximum
+     - unit
+     - label
+   * - VREF at code 32, untrimmed
+     - 27 C at each corner
+     - 1.1865
+     - 1.2003
+     - 1.2405
+     - V
+     - schematic, core extracted
+   * - VREF after production trim, error
+     - 27 C, 30 seeds a corner
+     - 
+     - 0.81 (tt worst)
+     - 1.39
+     - mV
+     - schematic, core extracted
+   * - VREF after built-in search, error
+     - 27 C, CLK 100 kHz
+     - 
+     - 0.30
+     - 0.37
+     - mV
+     - schematic, core extracted, logic in Icarus
+   * - untrimmed spread, mean ± 3 sigma
+     - 27 C, 30 seeds
+     - -28.3
+     - -9.7 to 9.0 (tt)
+     - 37.2
+     - mV
+     - schematic, core extracted
+   * - trim step
+     - 27 C
+     - 1.34
+     - 1.45 to 1.52
+     - 1.61
+     - mV
+     - schematic, core extracted
+   * - TC after trim, box method
+     - -40 to 125 C
+     - 
+     - 2.6
+     - 4.3
+     - ppm/C
+     - schematic, core extracted
+   * - TC after trim over 30 seeds
+     - tt
+     - 
+     - 
+     - 25.6
+     - ppm/C
+     - schematic, core extracted
+   * - PSRR at DC
+     - code 32
+     - 70.8
+     - 79.6
+     - 
+     - dB
+     - schematic, core extracted
+   * - PSRR at 1 kHz
+     - code 32
+     - 48.1
+     - 49.3
+     - 
+     - dB
+     - schematic, core extracted
+   * - supply current, enabled
+     - tt
+     - 
+     - 29.6
+     - 
+     - uA
+     - schematic, core extracted
+   * - supply current added during a search
+     - 27 C
+     - 
+     - 4.1
+     - 4.5
+     - uA
+     - schematic
+   * - supply current, EN low
+     - TRIM 0 and 63, SEARCH low and high
+     - 
+     - 0.30
+     - 10.8
+     - nA
+     - schematic, core extracted
+   * - loop phase margin
+     - 10 pF load
+     - 63.6
+     - 63.8
+     - 
+     - deg
+     - schematic, core extracted
+   * - start-up settling to 1 %
+     - 10 us VDD ramp
+     - 
+     - 11.1
+     - 13.2
+     - us
+     - schematic, core extracted
+   * - largest VREF error while PGOOD is high
+     - 10 us to 1 ms ramps
+     - 
+     - 
+     - 11.5
+     - %
+     - schematic, core extracted
+   * - noise, 0.1 to 10 Hz
+     - from .noise
+     - 39.6
+     - 43.0
+     - 47.5
+     - uV rms
+     - schematic, core extracted
+   * - model against the transistors
+     - -40 to 125 C, codes 0, 32, 63
+     - 
+     - 0.25
+     - 0.31
+     - mV
+     - model
+
+Production trim
+---------------
+
+The tester reads VREF once at code 32 at 27 C and computes the code from the
+designed step law. The step is 1.5 mV at typical, and it follows the error of that
+reading by 0.41 % a mV, because the same sheet ratio sets both. The tester then
+applies the code on TRIM[5:0] and checks VREF. The range is -47.6 to +46.0 mV at
+typical, which covers the untrimmed spread at every corner. trim/procedure.py is
+the procedure, and the trim bench runs it on the transistors.
+
+Built-in trim search
+--------------------
+
+The search finds the code on the tester with one reference and a clock, with no
+measurement of VREF. The sequence is:
+
+1. VDD is up and EN is high. The tester forces 1.200 V on REFIN through its
+   source impedance and starts CLK (at most 100 kHz).
+2. SEARCH is raised. search_gate powers the comparator and the logic's rail, and
+   holds the logic in reset until the rail is up and PGOOD has been high for one
+   full CLK period. SEARCH may also be raised before EN; the search then waits.
+3. The logic sets one bit a CLK period from the MSB. Each bit is kept if VREF is
+   still below REFIN after a full period of settling.
+4. A seventh decision adds half a step (about 0.73 mV) to VREF in the comparator,
+   so the result is the code nearest REFIN rather than the last one below it.
+5. DONE rises on the eighth edge after the reset is released, with the code on
+   CODE[5:0]. The tester reads it and programs it into TRIM[5:0].
+6. SEARCH low (or EN low) removes the logic's supply, returns the ladder to TRIM
+   and clears CODE and DONE. A later search starts from reset.
+
+A search takes about 95 us from SEARCH to DONE at 100 kHz. While it runs, the
+comparator and the logic add about 4 to 4.5 uA. The hardened logic leaks 0.61 uW
+at the slow corner and 1.13 uW at ff, 100 C, 1.95 V (the flow's power report,
+``make flow``), and none while SEARCH is low because its rail is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, 27 C
+     - code found
+     - VREF error
+   * - tt
+     - 32
+     - 0.30 mV
+   * - ss_cold
+     - 46
+     - 0.37 mV
+   * - ff_hot
+     - 15
+     - 0.15 mV
+
+The same error holds with SEARCH raised before EN and with a 5 us low pulse on EN
+during a search, which restarts it (search bench, same run).
+
+Layout
+------
+
+Only the core (bgr_core) is drawn. It holds the 5 by 5 pnp_05v5 array in common
+centroid with Q1 at its centre, the R_A and R_B legs interdigitated with dummies,
+R1, R_g and R_h in line with them, and the amplifier's input pair ABBA between
+dummies. It is 14,224 um2 (``signoff run signoff/bgr_core.toml``), clean in DRC
+(KLayout and Magic) and LVS (netgen). Its ports are labelled on metal in the top
+cell.
+
+.. image:: bgr_core_layout.png
+   :width: 600
+
+Curves
+------
+
+Made by ``make plots`` (doc/plots/run.tcl) from the trim, psrr and startup
+benches through signoff; each names its commit in its title. Schematic with the
+core extracted.
+
+.. image:: plots/vref_temperature.png
+   :width: 600
+
+.. image:: plots/trim_law.png
+   :width: 600
+
+.. image:: plots/psrr_frequency.png
+   :width: 600
+
+.. image:: plots/startup.png
+   :width: 600
+
+What is not met
+---------------
+
+The two gain-resistor materials come from different process steps, but the
+kit's resistor corners move them together. With res_high_po at one end of its
+sheet range and res_generic_nd at the other, VREF at code 32 lies 65 mV low or
+91 mV high at 27 C (schematic, trim bench at tt), outside the ±48 mV trim range.
+Such a part trims to within 27 to 30 mV and keeps 85 to 111 ppm/C. Three resistor
+choices were tried and none meets the sheet-skew rows, because a single trim
+reading at 27 C cannot tell a sheet-ratio error from a V_BE error.
+
+The 0.1 to 10 Hz noise is 43 uV rms at tt and 47.5 at ff_hot (schematic, from
+.noise) against a stretch goal of 25 uV rms. It comes from the flicker noise of
+the amplifier's input pair and loads. The kit's resistors carry no 1/f term, and
+ngspice has no noise in transient, so the figure is an estimate.
+
+At the sf crossing (1.62 V, both temperature ends) the TC after trim is
+13.8 ppm/C, inside the 25 ppm/C for every corner but above the 12 ppm/C that
+holds at typical. Only the core is drawn, so every other block is judged on its
+schematic with estimated wire loads.

@@ -7,8 +7,11 @@ res_high_po and res_generic_nd so that their temperature coefficients cancel the
 T ln T curvature of V_BE, and a TC-free res_high_po divider lifts the zero-slope
 voltage to 1.200 V. A two-stage Miller amplifier holds the core's taps equal, a
 6-bit voltage-domain ladder trims VREF by ±48 mV in 1.5 mV steps, and a power-good
-comparator flags VREF once it is up. VDD is 1.62 to 1.98 V and VREF drives a 10 pF
-load.
+comparator flags VREF once it is up. A built-in search finds the trim code against a
+tester's REFIN: a comparator, a power-gated successive-approximation logic block
+hardened by the stock OpenROAD flow, and an always-powered gate that sequences it. A
+real-number SystemVerilog model gives VREF from temperature, VDD and code. VDD is 1.62
+to 1.98 V and VREF drives a 10 pF load.
 
 ```
  VDD ─────┬──────────────┬──────────────────────┬─────────────────┐
@@ -25,13 +28,20 @@ load.
                             R1, Q1 : Q2 = 1 : 24, NMOS input pair
                                      │ a_hi, a_lo, b_hi, b_lo
                             trim_ladder: graded strings, lvt gate trees,
-                            TRIM[5:0] ── sense_a, sense_b to the pair
+                 ladder code ── sense_a, sense_b to the pair
+                     ▲
+ TRIM[5:0] ── search_gate: header, isolation, reset release, TRIM/search select
+ SEARCH, CLK ──┘   │ rail, rst_n, clk        ▲ code, half, done
+                   └────────────────► trim_search (SystemVerilog, OpenROAD)
+                                             ▲ below
+ REFIN ─────────── trim_comparator (VREF against REFIN, half-step offset)
+                                   CODE[5:0], DONE ◄── search_gate
 ```
 
 ## Results
 
-The whole-circuit figures come from `signoff run signoff/ramflat.toml -j 2` at commit
-ce124ab. In that run bgr_core is extracted from its layout (capacitance only, made by
+The whole-circuit figures come from `.ci/run` on a clean clone at commit a6713c3
+(`signoff run signoff/ramflat.toml`). In that run bgr_core is extracted from its layout (capacitance only, made by
 `make layout`) and the other blocks are their SPICE schematics, with the kit's continuous
 models in ngspice. signoff labels these rows "on the schematic" because the other blocks
 are not drawn. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
@@ -42,7 +52,7 @@ capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Mismatch rows use 30 fixed
 | function_typical, VREF at code 32 | 1.152 to 1.248 V | 1.2003 V | | met |
 | function_corners | 1.152 to 1.248 V | 1.2003 V | 1.2405 V (ff_hot) | met |
 | pgood_on | at least 0.9 VDD | 1.00 VDD | 1.00 VDD | met |
-| pgood_off | within ±0.1 VDD | 2.5e-7 VDD | 2.5e-7 VDD (tt) | met |
+| pgood_off | within ±0.1 VDD | -3.6e-7 VDD | -3.6e-7 VDD (tt) | met |
 | untrimmed_spread, mean ± 3 sigma | within ±48 mV | -9.7 to 9.0 mV | -28.3 to 37.2 mV (ss_cold, ff_hot) | met |
 | trimmed_error | at most 2 mV | 0.81 mV | 1.39 mV (ff_hot) | met |
 | trim_monotonic, smallest step | above 0 mV | 1.45 mV | 1.34 mV (ss_cold) | met |
@@ -50,19 +60,23 @@ capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Mismatch rows use 30 fixed
 | tc_corners | at most 25 ppm/C | 2.6 ppm/C | 4.3 ppm/C (ss_cold) | met |
 | tc_mismatch (stretch) | at most 30 ppm/C | 25.6 ppm/C | | met |
 | psrr_dc | at least 45 dB | 79.6 dB | 70.8 dB (ff_hot) | met |
-| psrr_1khz | at least 45 dB | 49.3 dB | 48.2 dB (ss_cold) | met |
+| psrr_1khz | at least 45 dB | 49.3 dB | 48.1 dB (ss_cold) | met |
 | supply_current | at most 40 uA | 29.6 uA | | met |
-| disabled_current | at most 100 nA | 0.10 nA | 9.1 nA (ff_hot) | met |
-| phase_margin | at least 55 deg | 63.8 deg | 63.7 deg (ff_hot) | met |
+| disabled_current, SEARCH low and high | at most 100 nA | 0.30 nA | 10.8 nA (ff_hot) | met |
+| phase_margin | at least 55 deg | 63.8 deg | 63.6 deg (ff_hot) | met |
 | startup_settle, 10 us ramp | at most 20 us | 11.1 us | 13.2 us (ss_cold) | met |
 | startup_no_stall, 10 us to 1 ms ramps | at most 1 % | 0.0001 % | 0.0003 % (ss_cold) | met |
-| model_agreement | at most 1 mV | | | model not built, pending |
-| search_trimmed_error | at most 2 mV | | | search not built, pending |
-| logic_bench, logic_reset, flow_* | | | | search logic not built, pending |
+| model_agreement (model against schematic) | at most 1 mV | 0.25 mV | 0.31 mV (ff_hot) | met |
+| search_trimmed_error, 27 C | at most 2 mV | 0.30 mV | 0.37 mV (ss_cold) | met |
+| logic_bench, failures (Icarus) | 0 | 0 | | met |
+| logic_reset, unknown outputs (Icarus) | 0 | 0 | | met |
+| flow_routed, violations (OpenROAD) | 0 | 0 | | met |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | | 4997.1 ns (slow) | met |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | | 0.26 ns (fast) | met |
 | noise_0p1_10hz (stretch) | at most 25 uVrms | 43.0 uVrms | 47.5 uVrms (ff_hot) | missed, pending |
 
-The drawn core has its own sign-off, `signoff run signoff/bgr_core.toml -j 2` at commit
-ce124ab: SIGNOFF PASS, with no DRC error in KLayout or Magic, an LVS match in netgen, and
+The drawn core has its own sign-off, `signoff run signoff/bgr_core.toml` in the same CI
+run: SIGNOFF PASS, with no DRC error in KLayout or Magic, an LVS match in netgen, and
 core_function (VREF at code 32, whole circuit with the core extracted) at 1.2003, 1.1865
 and 1.2405 V at tt, ss_cold and ff_hot, labelled extracted (layout) by signoff. The core is 14,224 um2 (bgr_core.area_um2),
 against 30,000 um2 in the area budget.
@@ -75,15 +89,19 @@ the same run.
 | sheet_skew_untrimmed (tt only) | within ±48 mV | +90.6 and -65.2 mV | | out of reach, pending |
 | sheet_skew_trimmed (tt only) | at most 2 mV | 27.0 and 30.1 mV | | out of reach, pending |
 | sheet_skew_tc (tt only) | at most 25 ppm/C | 85.5 and 110.9 ppm/C | | out of reach, pending |
-| pgood_early_enable | at most 15 % | 9.0 % | 9.0 % (tt) | met |
+| pgood_early_enable | at most 15 % | 9.1 % | 9.1 % (tt) | met |
 | pgood_early_ramp | at most 15 % | 11.5 % | 11.5 % (tt, 10 us ramp) | met |
 | pgood_early_ramp_hot, 1 ms ramp (ss_cold at 125 C only) | at most 15 % | | 0.11 % | met |
 | startup_with_offset, ±1 mV (ss_cold only) | at most 1 % | | 0.0004 % | met |
-| phase_margin_inner | at least 55 deg | 58.7 deg | 58.2 deg (ss_cold) | met |
+| phase_margin_inner | at least 55 deg | 58.8 deg | 58.2 deg (ss_cold) | met |
+| search_before_enable, 27 C | at most 2 mV | 0.30 mV | 0.37 mV (ss_cold) | met |
+| search_enable_pulse, 27 C | at most 2 mV | 0.30 mV | 0.37 mV (ss_cold) | met |
 
-Two planted faults are run by signoff on a copy: the start-up pull-down removed, which
-startup_no_stall catches at every corner on the 10 us ramp, and one Q2 emitter left off its
-net in the layout script, which LVS catches.
+Four planted faults are run by signoff on a copy, and each is caught: the start-up
+pull-down removed (startup_no_stall), two selects of trim tree A swapped, which moves the
+model's step law (trim_monotonic), the comparator's sense inverted in the rounding
+decision of trim_search (logic_bench), and one Q2 emitter left off its net in the layout
+script (LVS).
 
 ### Sheet skew
 
@@ -104,6 +122,19 @@ corners, makes no thermal noise in the kit's models, and runs in ngspice only on
 the kit device without its junction rs (doc/design_notes.rst). The product keeps
 res_generic_nd, and the three rows stay printed as unmet with the three attempts as their
 record.
+
+### Built-in search
+
+With SEARCH high, search_gate powers trim_comparator and the logic's rail, releases the
+logic's reset once the rail is up and PGOOD has been high for a CLK period, and hands the
+ladder to the search. trim_search sets one bit a 10 us CLK period from the MSB, then makes
+a seventh decision with half a step added to VREF, so it returns the nearest code. On the
+whole circuit at 27 C with trim_search in Icarus through d_cosim (search bench, same CI
+run) it finds codes 32, 46 and 15 at tt, ss_cold and ff_hot, 0.15 to 0.37 mV from
+1.200 V, in about 95 us. The model (model/ramflat.sv) is fitted per corner from block
+simulations by the model bench and lies within 0.31 mV of the whole circuit from -40 to
+125 C at codes 0, 32 and 63. The hardened logic (14 flip-flops, 784 um2 of cells) leaks
+1.13 uW at ff, 100 C, 1.95 V by the flow's power report, during a search only.
 
 ### Crossings
 
@@ -128,6 +159,10 @@ and the first is kept as the row pgood_early_ramp_hot.
 | TRIM[5:0] | in | CMOS, static | code 32 is the middle, a larger code gives a higher VREF |
 | VREF | out | 1.200 V after trim | 10 pF next-stage load, no DC load |
 | PGOOD | out | CMOS | high once VREF is up, low while EN is low |
+| SEARCH | in | CMOS | low: TRIM drives the ladder; high: the built-in search runs |
+| CLK | in | CMOS, at most 100 kHz | search clock, one decision a period |
+| REFIN | in | analog, 1.200 V | the tester's reference during a search, a gate input |
+| CODE[5:0], DONE | out | CMOS | the code found, valid while DONE is high; low outside a search |
 
 ## Using it
 
@@ -136,11 +171,15 @@ make sim     # the whole circuit at typical, core extracted: prints VREF and PGO
 make test    # unit tests, then signoff run on each configuration
 ```
 
-Both draw the core first (`make layout`), and need ngspice with libngspice, Magic,
-python3, make and the `signoff` command, with the SKY130 kit under `$PDK_ROOT`.
+Both draw the core first (`make layout`) and compile the search logic for d_cosim
+(`make cosim`), and need ngspice with libngspice, Magic, Icarus Verilog, Yosys,
+OpenROAD with the stock flow under `$FLOW_HOME`, tclsh, python3, make and the `signoff`
+command, with the SKY130 kit under `$PDK_ROOT`.
 `.ci/run` installs make, rsync and python3 where they are missing and then calls
 `make test`. Two longer runs stay outside CI, with their results committed:
-`make crossings` (doc/crossings.rst) and `make skew-attempts` (doc/sheet_skew/).
+`make crossings` (doc/crossings.rst), `make skew-attempts` (doc/sheet_skew/) and
+`make plots` (doc/plots/, which needs gnuplot). `make model-parts` regenerates
+model/parts.svh from the model bench.
 
 `signoff` is the project's sign-off tool and the project needs it. It runs every
 bench of `signoff/ramflat.toml` and `signoff/bgr_core.toml` at the specification's
@@ -182,11 +221,13 @@ redraws the picture with layout/plot_layout.py. The core is 14,224 um2.
 | cells/ | one hand-written SPICE subcircuit a block, and the top `ramflat` |
 | benches/ | ngspice decks: function, supply, psrr, loop, startup, noise, with the shared top and pin loads |
 | trim/ | the production trim procedure (Python, one ngspice session a part) |
+| model/ | the real-number model (`ramflat.sv`), its fit and model bench, the fitted parts of each corner |
+| rtl/ | `trim_search.sv`, the search logic |
+| logic/ | the self-checking Icarus bench of the search logic around the model |
+| flow/ | the stock OpenROAD flow on trim_search (sky130hd, slow and fast corners) |
 | layout/ | the Magic script of bgr_core and its plot script |
 | signoff/ | `ramflat.toml`, `bgr_core.toml`, the copied lock and `pending` |
 | crossings/ | the crossing corners and their run script (`make crossings`) |
-| doc/ | curvature fit, design review, design notes, crossings table, sheet-skew attempts |
-| tests/ | unit tests of the trim arithmetic, session and bench top, decks in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet and its curves (`make plots`), curvature fit, design review, design notes, crossings table, sheet-skew attempts |
+| tests/ | unit tests of the trim arithmetic, session, model fit and bench top, decks in tests/cases/, planted faults in tests/faults/ |
 
-Not built yet: the real-number model, the built-in trim search and its logic, and the
-planted faults that go with them. They are listed in `signoff/pending`.
