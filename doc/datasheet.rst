@@ -300,7 +300,7 @@ cell.
 Curves
 ------
 
-Made by ``make plots`` (doc/plots/run.tcl) from the trim, psrr and startup
+Made by ``make plots`` (doc/plots/run.tcl, at commit d7061cf) from the trim, psrr and startup
 benches through signoff; each names its commit in its title. Schematic with the
 core extracted.
 
