@@ -8,13 +8,15 @@ offset with its line sensitivity. model/ramflat.sv holds the same equations.
 
 import math
 
+# the trim's own checks of a simulation's numbers, and its code count
+from trim.arithmetic import CODES, MIDDLE, finite
+from trim.arithmetic import BadReading as BadData
+
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 T_REF_C = 27.0
 T_NOM_C = 30.0
 LN_RATIO = math.log(24)
-MIDDLE = 32
-CODES = 64
 
 # kit TCs of the bodies (tnom 30 C)
 PO_TC = (0.514e-3, 1.22e-6)
@@ -34,25 +36,6 @@ PNP_CURRENT_A = 5e-6
 
 PARAMETERS = ("IS_LN", "XTI", "EG", "G", "RA_R1", "SHARE_ND", "STEP_MV", "BOW",
               "TRIM_SHARE_ND", "LEAK_MV", "OS_MV", "OS_TC1", "OS_TC2", "LINE_MV", "VDD_NOM")
-
-
-class BadData(ValueError):
-    pass
-
-
-def finite(values, count=None, what="simulation output"):
-    """The values as floats, or BadData when one is missing, garbled or not finite."""
-    try:
-        numbers = [float(value) for value in values]
-    except (TypeError, ValueError) as error:
-        raise BadData(f"{what} is not a list of numbers: {error}") from None
-    if not numbers:
-        raise BadData(f"{what} is empty")
-    if count is not None and len(numbers) != count:
-        raise BadData(f"{what} has {len(numbers)} points, not {count}")
-    if not all(math.isfinite(number) for number in numbers):
-        raise BadData(f"{what} holds a value that is not finite")
-    return numbers
 
 
 def material(tc, temp_c):
