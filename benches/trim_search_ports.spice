@@ -18,8 +18,8 @@ crst_n rst_n vss 2f
 cbelow below vss 2f
 
 * rail
-* Estimates for about 60 cells until the flow's report gives them: 2 pF of cell and
-* decoupling capacitance, and 2 MOhm for the leakage while powered.
+* 2 MOhm draws 0.9 uA at 1.8 V, more than the flow's power report gives at ff, 100 C,
+* 1.95 V (1.13 uW). The 2 pF of cell and decoupling capacitance is an estimate.
 crail vdd vss 2p
 rrail vdd vss 2meg
 .ends trim_search_ports

@@ -334,5 +334,7 @@ ngspice has no noise in transient, so the figure is an estimate.
 
 At the sf crossing (1.62 V, both temperature ends) the TC after trim is
 13.8 ppm/C, inside the 25 ppm/C for every corner but above the 12 ppm/C that
-holds at typical. Only the core is drawn, so every other block is judged on its
+holds at typical. There the amplifier's systematic offset moves VREF by
+-2.4 mV, the trim corrects it with code 34, and each code away from 32 tilts
+VREF by about 5 ppm/C. Only the core is drawn, so every other block is judged on its
 schematic with estimated wire loads.

@@ -231,9 +231,19 @@ in the plan. phase_margin_inner is lowest at ss_cold, 58.2 degrees.
 
 The same run gave 13.8 ppm/C after trim at sf (7.7 at fs), against 2.4 to
 4.3 ppm/C at tt, ss and ff. The limit there is the 25 ppm/C of tc_corners,
-and the 12 ppm/C of tc_typical binds at tt only. At sf with code 34 VREF rises
-steadily from 1.1992 to 1.2018 V over temperature, and neither the pair offset
-nor the start-up kick explains it, so the case is listed in signoff/pending.
+and the 12 ppm/C of tc_typical binds at tt only. The TC comes from the trim
+code rather than from the skewed transistors themselves. With the code held,
+sf and tt give the same TC over -40 to 125 C at 1.62 V (3.1 and 2.8 ppm/C at
+code 32, 13.8 and 11.0 ppm/C at code 34, sweeps of the trim bench's deck with
+the kit's sf and tt models). The code moves the PTAT share, so every code away
+from 32 tilts VREF by about 5 ppm/C, which is what cancels a V_BE error but
+not any other. At sf the first stage reads 23 uV where tt reads 3 uV at 27 C,
+because pgate sits 5.2 mV below out_b (0.8 mV at tt): M_core at L = 1 and the
+loads at L = 4 move apart when the pfets are fast. The first stage's gain of
+about 230 turns that into the input error, the taps turn it into -2.4 mV at
+VREF, and the trim then needs code 34. Matching M_core's length to the loads
+would need about 16,000 um2 of gate on pgate, so the case stays as it is,
+within tc_corners.
 The trim bench also failed once at ff with 1.62 V and the sheets skewed (+1),
 where its temperature sweep met a singular matrix at a pnp emitter with KLU.
 The second run, at commit ce124ab, completed there. That run gives the table
