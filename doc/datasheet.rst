@@ -284,6 +284,13 @@ at the slow corner and 1.13 uW at ff, 100 C, 1.95 V (the flow's power report,
 The same error holds with SEARCH raised before EN and with a 5 us low pulse on EN
 during a search, which restarts it (search bench, same run).
 
+The search bench runs without mismatch, so the comparator's own offset adds to the
+figures above. By hand from the kit's matching coefficient (3.4 mV um a device) it
+is about 0.17 mV sigma at the input: 0.15 mV from the input pair and 0.06 mV each
+from the resistor loads and the second stage. A part therefore lands within half a
+step plus that offset of REFIN, about 1.25 mV at three sigma. This estimate is not
+a simulation.
+
 Layout
 ------
 
