@@ -19,7 +19,7 @@ cbelow below vss 2f
 
 * rail
 * 2 MOhm draws 0.9 uA at 1.8 V, more than the flow's power report gives at ff, 100 C,
-* 1.95 V (1.13 uW). The 2 pF of cell and decoupling capacitance is an estimate.
+* 1.95 V (1.13 uW, 0.58 uA). The 2 pF of cell and decoupling capacitance is an estimate.
 crail vdd vss 2p
 rrail vdd vss 2meg
 .ends trim_search_ports

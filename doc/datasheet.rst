@@ -341,7 +341,9 @@ ngspice has no noise in transient, so the figure is an estimate.
 
 At the sf crossing (1.62 V, both temperature ends) the TC after trim is
 13.8 ppm/C, inside the 25 ppm/C for every corner but above the 12 ppm/C that
-holds at typical. There the amplifier's systematic offset moves VREF by
--2.4 mV, the trim corrects it with code 34, and each code away from 32 tilts
-VREF by about 5 ppm/C. Only the core is drawn, so every other block is judged on its
+holds at typical. The kit's sf models give the pnp a lower current gain,
+which puts VREF 2.5 mV low at code 32 with an unchanged slope. The trim
+corrects it with code 34, and each code away from 32 tilts VREF by about
+4 ppm/C (schematic with the core extracted, sweeps of the trim bench's deck
+listed in the design notes). Only the core is drawn, so every other block is judged on its
 schematic with estimated wire loads.

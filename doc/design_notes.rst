@@ -231,19 +231,41 @@ in the plan. phase_margin_inner is lowest at ss_cold, 58.2 degrees.
 
 The same run gave 13.8 ppm/C after trim at sf (7.7 at fs), against 2.4 to
 4.3 ppm/C at tt, ss and ff. The limit there is the 25 ppm/C of tc_corners,
-and the 12 ppm/C of tc_typical binds at tt only. The TC comes from the trim
-code rather than from the skewed transistors themselves. With the code held,
-sf and tt give the same TC over -40 to 125 C at 1.62 V (3.1 and 2.8 ppm/C at
-code 32, 13.8 and 11.0 ppm/C at code 34, sweeps of the trim bench's deck with
-the kit's sf and tt models). The code moves the PTAT share, so every code away
-from 32 tilts VREF by about 5 ppm/C, which is what cancels a V_BE error but
-not any other. At sf the first stage reads 23 uV where tt reads 3 uV at 27 C,
-because pgate sits 5.2 mV below out_b (0.8 mV at tt): M_core at L = 1 and the
-loads at L = 4 move apart when the pfets are fast. The first stage's gain of
-about 230 turns that into the input error, the taps turn it into -2.4 mV at
-VREF, and the trim then needs code 34. Matching M_core's length to the loads
-would need about 16,000 um2 of gate on pgate, so the case stays as it is,
-within tc_corners.
+and the 12 ppm/C of tc_typical binds at tt only. The kit's sf corner sets the
+nwell sheet multiplier to 0.42, and the pnp_05v5 model scales its forward
+current gain (bf) with it, from 18.7 to 8.2. The resistors hold the emitter currents, so the
+lower beta lowers the collector currents and V_BE. VREF at code 32 then reads
+2.5 mV low with its slope unchanged, the trim takes code 34, and the
+larger PTAT share tilts VREF by about 4 ppm/C a code. The trim bench's deck at
+sf_1v62_cold (commit 89bcdaa, core extracted), swept over temperature with the
+code held and the kit's parameters changed one group at a time, shows it
+(box TC over -40 to 125 C in 15 C steps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - models at 1.62 V
+     - VREF at code 32, 20 C
+     - TC at code 32
+     - TC at code 34
+   * - tt
+     - 1.20027 V
+     - 2.8 ppm/C
+     - 11.0 ppm/C
+   * - sf
+     - 1.19761 V
+     - 3.1 ppm/C
+     - 13.8 ppm/C
+   * - tt with the sf multiplier only
+     - 1.19782 V
+     - 2.6 ppm/C
+     - 13.2 ppm/C
+
+The sf values of the nfet and pfet parameters alone move VREF at code 32 by
+under 0.25 mV. At fs the multiplier is 1.9 and the shift goes the other way.
+Base-current compensation in the core would remove the effect, but it needs a
+new core and layout, so the case stays as it is, within tc_corners.
+
 The trim bench also failed once at ff with 1.62 V and the sheets skewed (+1),
 where its temperature sweep met a singular matrix at a pnp emitter with KLU.
 The second run, at commit ce124ab, completed there. That run gives the table

@@ -144,8 +144,9 @@ transistors with passives low and ff with passives high, sf and fs at 1.62 V at 
 temperature ends, and the loop at ss_cold with TRIM 0, 32 and 63. Its table is
 doc/crossings.rst, from commit ce124ab with the core extracted: 194 of 226 rows are met.
 The 32 misses are the sheet-skew rows at every crossing, and the TC after trim at sf
-(13.8 ppm/C against the 12 ppm/C that tc_typical sets at tt; tc_corners allows 25), which
-comes from trimming the amplifier's systematic offset at sf two codes away from 32. The
+(13.8 ppm/C against the 12 ppm/C that tc_typical sets at tt; tc_corners allows 25). The
+kit's sf models lower the pnp's current gain, the trim corrects the 2.5 mV that this moves
+VREF with code 34, and each code away from 32 tilts the TC. The
 first run found PGOOD high with VREF at 0 V on a slow ramp with slow pfets at 125 C, and
 53.4 degrees of phase margin at ss with low passives. Both were mended (doc/design_notes.rst),
 and the first is kept as the row pgood_early_ramp_hot.
