@@ -60,7 +60,7 @@ one end of the kit's resistor corners and the second material at the other,
 one trim reading at 27 C cannot tell the sheet-ratio error from a V_BE error.
 Three cores were run through the trim bench at tt with the skew both ways, and
 at the three locked corners without it, on the schematic (``make
-skew-attempts``, run folders build/skew/*/trim). The two new ones were refitted
+skew-attempts``, run folders ``build/skew/*/trim``). The two new ones were refitted
 for the least box TC at code 32 by doc/sheet_skew/fit.py and are kept as
 patches beside it.
 
