@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
+from trim import procedure  # noqa: E402
 from trim.session import Session, SimulationError  # noqa: E402
 
 SWEEP_C = (-40, 125, 11)
@@ -30,12 +31,6 @@ FORCE_TERMS = ("k0", "k1", "k2", "k3", "kc1", "kc2")
 SETTLED_V = 2e-3
 
 
-def code_drives(suffix=""):
-    """Six pin levels decoded from the one swept source vcode."""
-    return [f"btrim{bit} trim{bit}{suffix} 0 v = {{vdd}} * (floor(floor(v(code) + 0.5) / {1 << bit})"
-            f" - 2 * floor(floor(v(code) + 0.5) / {2 << bit}))" for bit in range(6)]
-
-
 def write_decks(folder, header, netlist):
     # KLU slows the forced core tenfold with gmin stepping at every point, so only the whole circuit uses it
     includes = [f'.include "{header}"', f'.include "{netlist}"']
@@ -49,7 +44,7 @@ def write_decks(folder, header, netlist):
                  "xtrim a_hi a_lo b_hi b_lo sense_a sense_b trim0 trim1 trim2 trim3 trim4 trim5 vref vdd 0 trim_ladder",
                  "vout_a out_a 0 dc {vdd - 0.6}", "vout_b out_b 0 dc {vdd - 0.6}", "itail tail 0 dc 4u",
                  *(f"v{term} {term} 0 dc 0" for term in FORCE_TERMS), FORCE,
-                 f"vcode code 0 dc {fit.MIDDLE}", *code_drives()],
+                 f"vcode code 0 dc {fit.MIDDLE}", *procedure.code_drives("")],
         # The amplifier sees a replica of the core: its load current and the taps' common mode
         # follow the forced core, and the taps part by the core's slope times VREF's move.
         "amplifier": ["* Ramflat model: amplifier, mirror and input pair around a replica of the core",
@@ -69,16 +64,14 @@ def write_decks(folder, header, netlist):
                       "vc0 c0 0 dc 1.2", "vc1 c1 0 dc 0", "vc2 c2 0 dc 0", "vc3 c3 0 dc 0", "vbeta beta 0 dc 0.1",
                       "bdifference sense_b 0 v = v(sense_a) + v(beta)*(v(vref) - v(c0) - v(c1)*(temper-27)"
                       " - v(c2)*(temper-27)^2 - v(c3)*(temper-27)^3)"],
-        "whole": ["* Ramflat model: the whole circuit", ".options klu itl1=300 itl2=300", *includes,
-                  f'.include "{ROOT / "cells" / "ramflat.spice"}"',
-                  "vdd vdd 0 dc {vdd}", "ven en_drive 0 dc {vdd}",
-                  f"vcode code 0 dc {fit.MIDDLE}", *code_drives("_drive"),
-                  f'.include "{ROOT / "benches" / "dut.spice"}"'],
     }
     paths = {}
     for name, lines in decks.items():
         paths[name] = Path(folder) / f"model_{name}.sp"
         paths[name].write_text("\n".join([*lines, ".end", ""]))
+
+    # the whole circuit is the trim bench's own deck
+    paths["whole"] = procedure.write_deck(folder, header, netlist)
     return paths
 
 
@@ -229,10 +222,7 @@ def main():
         parameters = fit_all(data, args.vdd)
         points = [(temp, args.vdd, code) for code in END_CODES for temp in data["temps"]]
         model = run_icarus(args.folder, parameters, points)
-    except (SimulationError, fit.BadData) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
+    except (SimulationError, fit.BadData, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     except subprocess.CalledProcessError as error:

@@ -39,6 +39,12 @@ def skew_overrides(skew):
     return [f".param {name} = {{{value}}} + 0*GAUSS(0,1,1)" for name, value in zip(names, values)]
 
 
+def code_drives(suffix="_drive"):
+    """The six pin levels of the code on the source vcode, one behavioural source a bit."""
+    return [f"btrim{bit} trim{bit}{suffix} 0 v = {{vdd}} * (floor(floor(v(code) + 0.5) / {1 << bit})"
+            f" - 2 * floor(floor(v(code) + 0.5) / {2 << bit}))" for bit in range(6)]
+
+
 def write_deck(folder, header, netlist, overrides=()):
     deck = Path(folder) / "trim.sp"
     deck.write_text("\n".join([
@@ -53,8 +59,7 @@ def write_deck(folder, header, netlist, overrides=()):
         "ven en_drive 0 dc {vdd}",
         "* The code is one swept source, decoded into the six pin levels.",
         f"vcode code 0 dc {arithmetic.MIDDLE}",
-        *(f"btrim{bit} trim{bit}_drive 0 v = {{vdd}} * (floor(floor(v(code) + 0.5) / {1 << bit}) - 2 * floor(floor(v(code) + 0.5) / {2 << bit}))"
-          for bit in range(6)),
+        *code_drives(),
         f'.include "{ROOT / "benches" / "dut.spice"}"',
         ".end",
         "",
