@@ -34,16 +34,22 @@ $(COSIM_VVP): rtl/trim_search.sv benches/trim_search_cosim.sv
 crossings:
 	tclsh crossings/run.tcl
 
-# bgr_core layout from the kit's generators, and its picture
+# block layouts from the kit's generators, one Magic script a block, and their picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+BLOCKS := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
+GDS := $(patsubst %,build/layout/%.gds,$(BLOCKS))
 
 .PHONY: layout layout-png
-layout:
+layout: $(GDS)
+
+# rebuilt on every call, so a patched copy never keeps an old drawing
+.PHONY: $(GDS)
+$(GDS): build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	@rm -f build/layout/bgr_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bgr_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/bgr_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/bgr_core.gds doc/bgr_core_layout.png

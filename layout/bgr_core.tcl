@@ -34,59 +34,7 @@ set rh_units 21
 # input pair, left to right
 set pair_order {D A B B A A B B A D}
 
-# drawing helpers, all in um
-proc flip {side} { return [expr {$side eq "top" ? "bottom" : "top"}] }
-
-proc u {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
-        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect m2 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-proc pin {name layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    label $name c $layer
-    port make
-}
-
-# Place a generated device with its left edge at x and its centre at y; returns its box in um.
-proc place {device name x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move e [expr {[u $x] - $x1}]i
-    move n [expr {[u $y] - ($y1 + $y2) / 2}]i
-    select clear
-    set half [expr {($y2 - $y1) / 400.0}]
-    return [list $x [expr {$y - $half}] [expr {$x + ($x2 - $x1) / 200.0}] [expr {$y + $half}]]
-}
+source layout/draw.tcl
 
 load bgr_core -silent
 units internal
@@ -155,20 +103,33 @@ proc range {start step count} {
 chain h rh [range 1 1 $rh_units] vbg vss bottom
 chain g rg {1} vbg vref bottom
 
-# poly part of the upper legs, then the leg material; A and B alternate column by column
-set side_au [chain pau po [range 1 2 $po_upper] vbg au bottom]
-set side_bu [chain pbu po [range 2 2 $po_upper] vbg bu bottom]
-chain nau leg [range 1 2 $leg(upper)] au a_hi $side_au
-chain nbu leg [range 2 2 $leg(upper)] bu b_hi $side_bu
+# R_A and R_B units in ABBA order along each material's row, upper legs first,
+# so both branches share one centroid and a linear sheet gradient cancels in their ratio
+proc abba {count} {
+    set order(A) {}
+    set order(B) {}
+    for {set k 0} {$k < 2 * $count} {incr k} {
+        lappend order([expr {(($k + 1) >> 1) & 1 ? "B" : "A"}]) [expr {$k + 1}]
+    }
+    return [list $order(A) $order(B)]
+}
+lassign [abba [expr {$po_upper + $po_lower}]] po_a po_b
+lassign [abba [expr {$leg(upper) + $leg(lower)}]] leg_a leg_b
+set po_last [expr {$po_upper - 1}]
+set leg_last [expr {$leg(upper) - 1}]
+
+# poly part of the upper legs, then the leg material
+set side_au [chain pau po [lrange $po_a 0 $po_last] vbg au bottom]
+set side_bu [chain pbu po [lrange $po_b 0 $po_last] vbg bu bottom]
+chain nau leg [lrange $leg_a 0 $leg_last] au a_hi $side_au
+chain nbu leg [lrange $leg_b 0 $leg_last] bu b_hi $side_bu
 
 # lower legs end at the bottom, where the emitters are
 set start [expr {$leg(lower) % 2 ? "top" : "bottom"}]
-set lower_first [expr {2 * $leg(upper) + 1}]
-chain nal leg [range $lower_first 2 $leg(lower)] a_lo al $start
-chain nbl leg [range [expr {$lower_first + 1}] 2 $leg(lower)] b_lo bl $start
-set po_lower_first [expr {2 * $po_upper + 1}]
-chain pal po [range $po_lower_first 2 $po_lower] al ea bottom
-chain pbl po [range [expr {$po_lower_first + 1}] 2 $po_lower] bl eb bottom
+chain nal leg [lrange $leg_a $leg(upper) end] a_lo al $start
+chain nbl leg [lrange $leg_b $leg(upper) end] b_lo bl $start
+chain pal po [lrange $po_a $po_upper end] al ea bottom
+chain pbl po [lrange $po_b $po_upper end] bl eb bottom
 
 # R1 from eb to the Q2 emitters
 chain r r1 [range 1 1 $r1_units] eb e2 bottom
@@ -385,7 +346,4 @@ foreach net {ea e2} x [list $q1_x $bus_right] y [list $q1_y $bus_top] {
     hwire m2 [lindex $track_x($net) 0] $x $track 0.34
 }
 
-select top cell
-puts "bgr_core: [box values]"
-gds write build/layout/bgr_core.gds
-quit -noprompt
+finish bgr_core
