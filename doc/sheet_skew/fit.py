@@ -9,14 +9,17 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "trim"))
+from arithmetic import TARGET_V, box_tc_ppm  # noqa: E402
+
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 KIT_FILES = ["continuous/parameters_fet_tt", "continuous/parameters_res_nom", "continuous/parameters_cap_nom",
              "continuous/models_global", "continuous/models_fet", "continuous/models_bjt", "continuous/models_diodes",
              "continuous/models_resistors", "continuous/models_capacitors", "corners/tt", "corners/tt/specialized_cells",
              "rescap/res_typical__cap_typical", "rescap/res_typical__cap_typical__lin"]
 CELLS = ("bgr_core", "trim_ladder", "error_amp", "bias_mirror", "startup", "pgood", "enable_buffer", "ramflat")
-TARGET_V = 1.200
 SWEEP_C = (-40, 125, 11)
+TEMPERATURES_C = list(range(SWEEP_C[0], SWEEP_C[1] + 1, SWEEP_C[2]))
 
 # product legs at tt and 27 C
 UPPER_OHM = 51.9e3
@@ -130,7 +133,7 @@ def evaluate(tree, work, lines):
 
 
 def box_tc(curve):
-    return (max(curve) - min(curve)) / (TARGET_V * (SWEEP_C[1] - SWEEP_C[0])) * 1e6
+    return box_tc_ppm(TEMPERATURES_C, curve, TARGET_V)
 
 
 def fit(tree, work, table, design, scale, rg):

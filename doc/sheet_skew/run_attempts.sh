@@ -45,6 +45,16 @@ for attempt in $attempts; do
                 cat study_devices.spice >> "$cell"
             fi
         done
+
+        # the fit that sized the patch, rerun on the patched copy; it prints sizes and writes none
+        case $attempt in
+            iso_pw) share=0.09 ;;
+            generic_pd) share=0.44 ;;
+        esac
+        if ! python3 "$here/fit.py" "$copy" "$attempt" "$share" > "$out/$attempt/fit.log" 2>&1; then
+            failed="$failed $attempt(fit)"
+        fi
+        tail -n 25 "$out/$attempt/fit.log"
     fi
 
     # every trim row at its own corners: tt, ss_cold and ff_hot, and tt with each sheet skew.
