@@ -14,10 +14,31 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# Every configuration runs, and the target fails at the end if any failed. The whole
+# circuit takes WHOLE_JOBS ngspice processes and the blocks share the rest, one each,
+# so no more than NGSPICE_LIMIT run at once; the two search blocks, the slowest, go first.
+NGSPICE_LIMIT ?= 8
+WHOLE_JOBS ?= 4
+WHOLE := signoff/ramflat.toml
+SEARCH_CONFIGS := $(filter signoff/trim_comparator.toml signoff/search_gate.toml,$(CONFIGS))
+BLOCK_CONFIGS := $(SEARCH_CONFIGS) $(filter-out $(WHOLE) $(SEARCH_CONFIGS),$(CONFIGS))
+CI_LOGS := build/ci
+
 signoff: layout cosim
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@rm -rf $(CI_LOGS) && mkdir -p $(CI_LOGS)
+	@( start=$$(date +%s); \
+	  signoff run $(WHOLE) -j $(WHOLE_JOBS) > $(CI_LOGS)/ramflat.log 2>&1 || touch $(CI_LOGS)/ramflat.failed; \
+	  echo "whole circuit: $$(( $$(date +%s) - start )) s" > $(CI_LOGS)/ramflat.time ) & \
+	printf '%s\n' $(BLOCK_CONFIGS) | xargs -P $$(( $(NGSPICE_LIMIT) - $(WHOLE_JOBS) )) -I{} sh -c \
+	  'name=$$(basename {} .toml); signoff run {} -j 1 > $(CI_LOGS)/$$name.log 2>&1 || touch $(CI_LOGS)/$$name.failed'; \
+	wait; \
+	for log in $(CI_LOGS)/*.log; do echo "== $$log"; cat $$log; done; \
+	cat $(CI_LOGS)/ramflat.time; \
+	if ls $(CI_LOGS)/*.failed > /dev/null 2>&1; then \
+	  echo "configurations that failed: $$(cd $(CI_LOGS) && ls *.failed | sed 's/\.failed//' | tr '\n' ' ')"; exit 1; \
+	fi
 
 # trim_search for the search bench, run in ngspice through d_cosim
 COSIM_VVP := build/logic/trim_search_cosim.vvp

@@ -25,13 +25,12 @@ xgate search en_int clk pgood trim0 trim1 trim2 trim3 trim4 trim5 found0 found1 
 xcomparator vref refin half below search_on search_off nbias vdd vss trim_comparator
 xsearch logic_clk rst_n below found0 found1 found2 found3 found4 found5 found_half found_done search_rail vss trim_search
 
-* estimated wire loads
+* estimated wire loads between blocks
+* Every block is drawn, and its extraction carries its own wiring; these estimates are
+* only for the wires between blocks, which stay estimates until the top is drawn.
 * Lengths are from the planned floorplan: VREF crosses the macro to its pin (about 300 um
 * of met3), the enables reach every block (about 400 um of met2), and the sense nets are
 * kept short and equal (about 60 um each) so that the two sense paths stay matched.
-* Each estimate is for wiring between blocks, outside bgr_core, so all stay when the core
-* is extracted. The core's own wiring adds about 45 fF to each sense net, 37 fF to pgate
-* (the pair's drain) and 2 fF to VREF.
 cwire_vref vref vss 45f
 cwire_pgate pgate vss 15f
 cwire_en en_int vss 40f
