@@ -73,7 +73,8 @@ $(GDS): build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/bgr_core.gds doc/bgr_core_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py doc/bgr_core_layout.png build/layout/bgr_core.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py doc/plots/layout_blocks.png $(GDS)
 
 # sheet-skew attempts on copies under build/skew, run once outside CI
 .PHONY: skew-attempts
