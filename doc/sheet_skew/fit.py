@@ -17,7 +17,8 @@ KIT_FILES = ["continuous/parameters_fet_tt", "continuous/parameters_res_nom", "c
              "continuous/models_global", "continuous/models_fet", "continuous/models_bjt", "continuous/models_diodes",
              "continuous/models_resistors", "continuous/models_capacitors", "corners/tt", "corners/tt/specialized_cells",
              "rescap/res_typical__cap_typical", "rescap/res_typical__cap_typical__lin"]
-CELLS = ("bgr_core", "trim_ladder", "error_amp", "bias_mirror", "startup", "pgood", "enable_buffer", "ramflat")
+CELLS = ("bgr_core", "trim_ladder", "error_amp", "bias_mirror", "startup", "pgood", "enable_buffer", "trim_comparator",
+         "search_gate", "ramflat")
 SWEEP_C = (-40, 125, 11)
 TEMPERATURES_C = list(range(SWEEP_C[0], SWEEP_C[1] + 1, SWEEP_C[2]))
 
