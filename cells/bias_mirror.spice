@@ -13,7 +13,18 @@ xcore vref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=64
 * path from pgate through nbias and the tail back to pgate. Without it that loop
 * sits at unity, and a loop probe reads a right-half-plane pole at DC.
 xbias nbias pgate bias_src vdd sky130_fd_pr__pfet_01v8 w=115 l=1 ad=33.35 as=33.35 pd=230.58 ps=230.58
-xbias_deg vdd bias_src vss sky130_fd_pr__res_high_po w=1.41 l=128.86
+* The source resistor is drawn as ten series units, each with its own head resistance
+* (about 255 Ohm), so each is 11.89 um long to keep the 30 kOhm of one 128.86 um device.
+xbias_deg_1 vdd deg_1 vss sky130_fd_pr__res_high_po w=1.41 l=11.89
+xbias_deg_2 deg_1 deg_2 vss sky130_fd_pr__res_high_po w=1.41 l=11.89
+xbias_deg_3 deg_2 deg_3 vss sky130_fd_pr__res_high_po w=1.41 l=11.89
+xbias_deg_4 deg_3 deg_4 vss sky130_fd_pr__res_high_po w=1.41 l=11.89
+xbias_deg_5 deg_4 deg_5 vss sky130_fd_pr__res_high_po w=1.41 l=11.89
+xbias_deg_6 deg_5 deg_6 vss sky130_fd_pr__res_high_po w=1.41 l=11.89
+xbias_deg_7 deg_6 deg_7 vss sky130_fd_pr__res_high_po w=1.41 l=11.89
+xbias_deg_8 deg_7 deg_8 vss sky130_fd_pr__res_high_po w=1.41 l=11.89
+xbias_deg_9 deg_8 deg_9 vss sky130_fd_pr__res_high_po w=1.41 l=11.89
+xbias_deg_10 deg_9 bias_src vss sky130_fd_pr__res_high_po w=1.41 l=11.89
 
 * pgood reference leg
 * about 3 uA, same length as M_core so pref tracks the core current
