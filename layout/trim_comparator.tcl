@@ -80,20 +80,25 @@ proc row {row y} {
     set row_top($row) $y
 }
 
-# row 0: nfets over a substrate tap strip
+# row 0: nfets between two substrate tap strips, then the pfets in one n-well
 row 0 0.9
 fet 0 sky130_fd_pr__nfet_01v8 xbias_sink 2.5 4 1 nbias_on pbias foot
 fet 0 sky130_fd_pr__nfet_01v8 xbias_local 10 4 1 cbias cbias foot
-fet 0 sky130_fd_pr__nfet_01v8 xtail1 10 4 4 cbias tail1 foot
-fet 0 sky130_fd_pr__nfet_01v8 xtail2 10 4 2 cbias tail2 foot
-fet 0 sky130_fd_pr__nfet_01v8 xin2a 10 2 5 d1a d2a tail2
-fet 0 sky130_fd_pr__nfet_01v8 xin2b 10 2 5 d1b d2b tail2
-fet 0 sky130_fd_pr__nfet_01v8 xtail3 10 4 2 cbias tail3 foot
+fet 0 sky130_fd_pr__nfet_01v8 xtail1 20 4 2 cbias tail1 foot
+fet 0 sky130_fd_pr__nfet_01v8 xtail2 20 4 1 cbias tail2 foot
+set row_x(0) [expr {$row_x(0) + 1.0}]
+set second_left $row_x(0)
+fet 0 sky130_fd_pr__nfet_01v8 xin2a 16.67 2 3 d1a d2a tail2
+lassign [fet 0 sky130_fd_pr__nfet_01v8 xin2b 16.67 2 3 d1b d2b tail2] x1 y1 x2 y2
+guard_ring $second_left $row_y(0) $x2 $y2 0.4
+set row_x(0) [expr {$x2 + 1.4}]
+fet 0 sky130_fd_pr__nfet_01v8 xtail3 20 4 1 cbias tail3 foot
 fet 0 sky130_fd_pr__nfet_01v8 xin3a 10 1 1 d2a d3a tail3
 fet 0 sky130_fd_pr__nfet_01v8 xin3b 10 1 1 d2b d3b tail3
-fet 0 sky130_fd_pr__nfet_01v8 xout_sink 10 4 2 cbias d4 foot
+fet 0 sky130_fd_pr__nfet_01v8 xout_sink 20 4 1 cbias d4 foot
 fet 0 sky130_fd_pr__nfet_01v8 xfooter 1 1 1 on foot vss
 fet 0 sky130_fd_pr__nfet_01v8 xhalf_switch 1 1 1 half half_source tail1
+fet 0 sky130_fd_pr__nfet_01v8 xhalf 7 3 1 in_vref d1a half_source
 fet 0 sky130_fd_pr__nfet_01v8_lvt xpark 1 0.5 1 off in_vref refin
 fet 0 sky130_fd_pr__nfet_01v8 xbias_pass 0.42 1 1 on nbias_on nbias
 fet 0 sky130_fd_pr__nfet_01v8 xbias_clear 0.42 1 1 off nbias_on vss
@@ -101,11 +106,41 @@ fet 0 sky130_fd_pr__nfet_01v8 xload_clear 0.42 1 1 off load_supply vss
 fet 0 sky130_fd_pr__nfet_01v8 xd4_off 0.42 1 1 off d4 vss
 fet 0 sky130_fd_pr__nfet_01v8 xbuffer_n1 0.42 1 1 d4 below_b vss
 fet 0 sky130_fd_pr__nfet_01v8 xbuffer_n2 0.42 1 1 below_b below vss
-set tap_right $row_x(0)
-foreach {layer inset bottom top} {psd 0 0 0.5 psc 0.2 0.165 0.335 li 0 0.08 0.42 mcon 0.2 0.165 0.335 m1 0 0.08 0.42} {
-    rect $layer $inset $bottom [expr {$tap_right - $inset}] $top
+
+# The 20 um fingers need a tap above them too, within the latch-up distance.
+set tap_right [expr {$row_x(0) - 0.4}]
+set upper_tap [expr {$row_top(0) + 0.4}]
+foreach base [list 0 $upper_tap] {
+    foreach {layer inset bottom top} {psd 0 0 0.5 psc 0.2 0.165 0.335 li 0 0.08 0.42 mcon 0.2 0.165 0.335 m1 0 0.08 0.42} {
+        rect $layer $inset [expr {$base + $bottom}] [expr {$tap_right - $inset}] [expr {$base + $top}]
+    }
+    lappend row_pins(0) [list vss 0.4 [expr {$base + 0.25}]]
 }
-lappend row_pins(0) [list vss 0.4 0.25]
+set nfet_top [expr {$upper_tap + 0.5}]
+
+set row_x(0) [expr {$row_x(0) + 1.6}]
+set well_left [expr {$row_x(0) - 1.0}]
+set row_top(0) $row_y(0)
+fet 0 sky130_fd_pr__pfet_01v8 xbias_diode 2 4 1 pbias pbias vdd
+fet 0 sky130_fd_pr__pfet_01v8 xbias_copy 2 4 1 pbias cbias vdd
+fet 0 sky130_fd_pr__pfet_01v8 xpbias_off 0.42 1 1 on pbias vdd
+fet 0 sky130_fd_pr__pfet_01v8 xload_switch 2 1 1 off load_supply vdd
+fet 0 sky130_fd_pr__pfet_01v8_lvt xmirror_a 2 2 1 d3a d3a vdd
+fet 0 sky130_fd_pr__pfet_01v8_lvt xmirror_b 2 2 1 d3a d3b vdd
+fet 0 sky130_fd_pr__pfet_01v8 xd3b_off 0.42 1 1 on d3b vdd
+fet 0 sky130_fd_pr__pfet_01v8_lvt xout_p 4 2 1 d3b d4 out_source
+fet 0 sky130_fd_pr__pfet_01v8 xout_switch 0.42 1 1 off out_source vdd
+fet 0 sky130_fd_pr__pfet_01v8 xbuffer_p1 0.42 1 1 d4 below_b vdd
+fet 0 sky130_fd_pr__pfet_01v8 xbuffer_p2 0.42 1 1 below_b below vdd
+fet 0 sky130_fd_pr__pfet_01v8_lvt xvref_switch 1 0.35 1 off in_vref vref
+set strip_y [expr {$row_top(0) + 0.3}]
+set well_right [expr {$row_x(0) - 0.4}]
+rect nwell $well_left $row_y(0) $well_right [expr {$strip_y + 0.7}]
+foreach {layer inset bottom top} {nsd 0.2 0 0.5 nsc 0.4 0.165 0.335 li 0.2 0.08 0.42 mcon 0.4 0.165 0.335 m1 0.2 0.08 0.42} {
+    rect $layer [expr {$well_left + $inset}] [expr {$strip_y + $bottom}] [expr {$well_right - $inset}] [expr {$strip_y + $top}]
+}
+lappend row_pins(0) [list vdd [expr {$well_left + 0.4}] [expr {$strip_y + 0.25}]]
+set row_top(0) [expr {max($nfet_top, $strip_y + 0.7)}]
 
 # Channel tracks of a row in m3, from its first track up; returns the top of the last one.
 proc tracks {row bottom} {
@@ -121,10 +156,10 @@ proc tracks {row bottom} {
     return [expr {$bottom + ($index - 1) * $track_pitch + 0.25}]
 }
 
-set zone_top [tracks 0 [expr {$row_y(0) + 0.5}]]
+set zone_top [tracks 0 0.4]
 
-# row 1: input pair between dummies in a guard ring, half-step device, load arrays
-row 1 [expr {max($zone_top, $row_top(0)) + 2.0}]
+# row 1: input pair between dummies in a guard ring, then the load arrays
+row 1 [expr {max($zone_top, $row_top(0)) + 1.4}]
 set row_x(1) 1.5
 set pair_left $row_x(1)
 foreach role {D A B B A D} {
@@ -154,42 +189,16 @@ foreach edge [lrange $unit_edges 0 end-1] {
 }
 lappend row_pins(1) [list vss [expr {$pair_left - 0.7}] [expr {($row_y(1) + $pair_top) / 2.0}]]
 set row_x(1) [expr {$pair_right + 1.6}]
-fet 1 sky130_fd_pr__nfet_01v8 xhalf 7 3 1 in_vref d1a half_source
-set row_x(1) [expr {$row_x(1) + 0.4}]
 resistor 1 sky130_fd_pr__res_high_po_0p35 xload1a 40 20 load_supply d1a
 resistor 1 sky130_fd_pr__res_high_po_0p35 xload1b 40 20 load_supply d1b
 resistor 1 sky130_fd_pr__res_xhigh_po_0p35 xload2a 34 8 load_supply d2a
 resistor 1 sky130_fd_pr__res_xhigh_po_0p35 xload2b 34 8 load_supply d2b
 tracks 1 [expr {$pair_top - 10.0}]
 
-# row 2: pfets in one n-well under an n tap strip
-row 2 [expr {$pair_top + 2.0}]
-set row_x(2) 2.0
-fet 2 sky130_fd_pr__pfet_01v8 xbias_diode 2 4 1 pbias pbias vdd
-fet 2 sky130_fd_pr__pfet_01v8 xbias_copy 2 4 1 pbias cbias vdd
-fet 2 sky130_fd_pr__pfet_01v8 xpbias_off 0.42 1 1 on pbias vdd
-fet 2 sky130_fd_pr__pfet_01v8 xload_switch 2 1 1 off load_supply vdd
-fet 2 sky130_fd_pr__pfet_01v8_lvt xmirror_a 2 2 1 d3a d3a vdd
-fet 2 sky130_fd_pr__pfet_01v8_lvt xmirror_b 2 2 1 d3a d3b vdd
-fet 2 sky130_fd_pr__pfet_01v8 xd3b_off 0.42 1 1 on d3b vdd
-fet 2 sky130_fd_pr__pfet_01v8_lvt xout_p 4 2 1 d3b d4 out_source
-fet 2 sky130_fd_pr__pfet_01v8 xout_switch 0.42 1 1 off out_source vdd
-fet 2 sky130_fd_pr__pfet_01v8 xbuffer_p1 0.42 1 1 d4 below_b vdd
-fet 2 sky130_fd_pr__pfet_01v8 xbuffer_p2 0.42 1 1 below_b below vdd
-fet 2 sky130_fd_pr__pfet_01v8_lvt xvref_switch 1 0.35 1 off in_vref vref
-set strip_y [expr {$row_top(2) + 0.3}]
-set well_right [expr {$row_x(2) - 0.4}]
-rect nwell 1.0 $row_y(2) $well_right [expr {$strip_y + 0.7}]
-foreach {layer inset bottom top} {nsd 0.2 0 0.5 nsc 0.4 0.165 0.335 li 0.2 0.08 0.42 mcon 0.4 0.165 0.335 m1 0.2 0.08 0.42} {
-    rect $layer [expr {1.0 + $inset}] [expr {$strip_y + $bottom}] [expr {$well_right - $inset}] [expr {$strip_y + $top}]
-}
-lappend row_pins(2) [list vdd 1.4 [expr {$strip_y + 0.25}]]
-tracks 2 [expr {$row_y(2) + 0.4}]
-
 # Every pin rises or falls in m2 to its net's m3 track. Nets in more than one row
 # meet on m2 spines left of the rows.
 set ports {vref refin half below on off nbias vdd vss}
-foreach row {0 1 2} {
+foreach row {0 1} {
     set previous {}
     foreach pin [lsort -real -index 1 $row_pins($row)] {
         lassign $pin net x y
