@@ -98,7 +98,7 @@ proc place_turned {device name x y args} {
 # string node j sits between units j - 1 and j
 proc node_x {j} {
     global unit_pitch
-    return [expr {$unit_pitch * $j + 0.5125}]
+    return [expr {$unit_pitch * $j + 0.515}]
 }
 
 proc slot_x {g} {
@@ -145,24 +145,24 @@ proc mux {tree g} {
     set pc [expr {$tree_sign > 0 ? "topc 1 botc 0" : "topc 0 botc 1"}]
     set nc [expr {$tree_sign > 0 ? "topc 0 botc 1" : "topc 1 botc 0"}]
 
-    foreach side {0 1} left {0.1875 1.8525} {
+    foreach side {0 1} left {0.19 1.855} {
         place sky130_fd_pr__pfet_01v8_lvt p${tree}_${g}_$side [expr {$x + $left}] [ty 0] \
             w 9 l 0.35 nf 1 guard 0 {*}$pc
     }
-    foreach side {1 0} left {0.4675 2.1325} {
+    foreach side {1 0} left {0.47 2.135} {
         place sky130_fd_pr__nfet_01v8_lvt n${tree}_${g}_$side [expr {$x + $left}] [ty $nfet_u] \
             w 1 l 0.15 nf 1 guard 0 {*}$nc
     }
 
     # select stubs: pfet 0 with nfet 1 on sel, pfet 1 with nfet 0 on selb
-    foreach gate {0.8325 2.4975} track [list [expr {2 * $bit}] [expr {2 * $bit + 1}]] {
+    foreach gate {0.835 2.5} track [list [expr {2 * $bit}] [expr {2 * $bit + 1}]] {
         tvwire m1 [expr {$x + $gate}] 4.725 [expr {$nfet_u - 0.62}] 0.23
         via1 [expr {$x + $gate}] [ty [track_u $track]]
     }
 
     # pfet columns up to m2 and down to m3; the out columns joined on m1
-    thwire m1 [expr {$x + 1.1525}] [expr {$x + 2.1775}] $stack_u 0.34
-    foreach net {in0 out in1} column {0.5125 1.665 2.8175} {
+    thwire m1 [expr {$x + 1.155}] [expr {$x + 2.18}] $stack_u 0.34
+    foreach net {in0 out in1} column {0.515 1.665 2.82} {
         set cx [expr {$x + $column}]
         via1 $cx [ty $stack_u]
         tvwire m2 $cx $stack_u $drop_u 0.2
@@ -173,14 +173,14 @@ proc mux {tree g} {
     }
 
     # nfet columns down to their joins
-    foreach column {0.6125 1.0525 2.2775 2.7175} net {in1 out out in0} {
+    foreach column {0.615 1.055 2.28 2.72} net {in1 out out in0} {
         set cx [expr {$x + $column}]
         tvwire m1 $cx $nfet_u $join_u($net) 0.23
         via1 $cx [ty $join_u($net)]
     }
-    thwire m2 [expr {$x + 1.0525}] [expr {$x + 2.2775}] $join_u(out) 0.2
-    thwire m2 [expr {$x + 0.5125}] [expr {$x + 2.7175}] $join_u(in0) 0.2
-    thwire m2 [expr {$x + 0.6125}] [expr {$x + 2.8175}] $join_u(in1) 0.2
+    thwire m2 [expr {$x + 1.055}] [expr {$x + 2.28}] $join_u(out) 0.2
+    thwire m2 [expr {$x + 0.515}] [expr {$x + 2.72}] $join_u(in0) 0.2
+    thwire m2 [expr {$x + 0.615}] [expr {$x + 2.82}] $join_u(in1) 0.2
 
     return [list $level $stub(in0) $stub(out) $stub(in1)]
 }
@@ -291,7 +291,7 @@ set x_vdd [expr {$x_b_hi + 0.8}]
 set x_vss [expr {$x_vdd + 0.8}]
 
 # trees: A above its string, B mirrored below
-set tree_offset [expr {$ring_y2 + 0.8 + 4.905}]
+set tree_offset [expr {$ring_y2 + 0.8 + 5.9}]
 set join_y(a) [expr {$ring_y2 + 0.55}]
 set join_y(b) [expr {-$join_y(a)}]
 foreach tree {a b} sign {1 -1} {
@@ -299,8 +299,9 @@ foreach tree {a b} sign {1 -1} {
     set tree_sign $sign
     set root($tree) [tree $tree]
 
-    # one n-well over the pfet row, tapped to vref at its left end
-    trect nwell -1.9 -4.905 [expr {[slot_x 62] + 3.2}] 4.905
+    # one n-well over the pfet row, tapped to vref at its left end and along its far side
+    trect nwell -1.9 -5.9 [expr {[slot_x 62] + 3.2}] 4.905
+    tap_strip nsd -1.5 [expr {[slot_x 62] + 3.0}] [ty -5.35]
     trect nsd -1.5 -4.0 -0.9 4.0
     trect li -1.38 -3.9 -1.02 3.9
     trect m1 -1.38 -3.9 -1.02 3.9
@@ -323,7 +324,7 @@ foreach tree {a b} sign {1 -1} {
         vwire m2 $x $y $join_y($tree) 0.2
         if {$j == 64} continue
         set g [expr {$j & ~1}]
-        set stub [expr {[slot_x $g] + ($j % 2 ? 2.8175 : 0.5125)}]
+        set stub [expr {[slot_x $g] + ($j % 2 ? 2.82 : 0.515)}]
         tvwire m2 $stub $stack_u [expr {($join_y($tree) - $tree_y) * $sign}] 0.2
         hwire m2 $x $stub $join_y($tree) 0.2
     }
@@ -377,6 +378,9 @@ foreach tree {a b} {
     for {set track 0} {$track < 12} {incr track} {
         hwire m2 -0.3 $track_end($tree,$track) $track_y($tree,$track) 0.14
         if {$tree eq "b"} { via2 $track_end(b,$track) $track_y(b,$track) }
+        if {$tree eq "b" && $track > 0 && $track_end(b,$track) == $track_end(b,[expr {$track - 1}])} {
+            vwire m2 $track_end(b,$track) $track_y(b,$track) $track_y(b,[expr {$track - 1}]) 0.4
+        }
     }
 }
 
