@@ -2,7 +2,8 @@
 
 source layout/draw.tcl
 
-# gate rows, in um from a row's vss rail
+# Gate rows, in um from a row's vss rail. The p row clears the gate contacts by
+# 0.235 um, which licon.9 asks for beside p+ implant (0.19 suffices on the n side).
 set margin 0.2
 set contact_width 0.29
 set gate_length 1.0
