@@ -3,8 +3,10 @@
 * While VREF is below the sense threshold, kick pulls pgate down and ties it to the
 * load diode on out_b. The tie makes M_core a plain mirror of the diode, so VREF
 * comes up near its operating current and the amplifier takes over without the
-* overshoot of a bare pgate pull-down. Once VREF passes the threshold every device
-* here is off.
+* overshoot of a bare pgate pull-down. Once VREF passes the threshold the pull-down
+* and the tie are off, but the load chain still feeds the sense nfet: the block draws
+* 286 nA from VDD at tt, 176 nA at ss_cold and 393 nA at ff_hot (transient through
+* signoff sim, 90 us after a 10 us VDD ramp, whole circuit with startup extracted).
 
 * kick is also an output: pgood holds PGOOD low while it is high.
 
