@@ -4,7 +4,7 @@
 * load diode on out_b. The tie makes M_core a plain mirror of the diode, so VREF
 * comes up near its operating current and the amplifier takes over without the
 * overshoot of a bare pgate pull-down. Once VREF passes the threshold the pull-down
-* and the tie are off, but the load chain still feeds the sense nfet: the block draws
+* and the tie are off. The load chain still feeds the sense nfet, and the block draws
 * 286 nA from VDD at tt, 176 nA at ss_cold and 393 nA at ff_hot (transient through
 * signoff sim, 90 us after a 10 us VDD ramp, whole circuit with startup extracted).
 
