@@ -7,7 +7,9 @@ vbg, poly 253.32 and 93.45 um, R_g 2.89 um, trim sections all poly 8.30 um
 and pw2dn junction without rs, because the kit's rs loses terminal current in
 ngspice (design notes). Box TC at code 32 before trim is 1.31 ppm/C at tt
 (2.63 ppm/C at a share of 0.08, where the fit was stopped after two of four
-rounds).
+rounds). The fit was rerun with the trim procedure's box-TC arithmetic
+(``make skew-attempts`` at commit 588b592, build/skew/iso_pw/fit.log): it
+returns these sizes within 0.03 um, and 1.31 ppm/C.
 
 Run: ``make skew-attempts`` (build/skew/iso_pw/trim, tt, schematic).
 

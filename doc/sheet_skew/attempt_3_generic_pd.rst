@@ -5,7 +5,11 @@ res_generic_pd w = 1 um, l = 143.17 um (upper) and 48.89 um (lower), poly
 154.04 and 51.80 um, R_g 5.80 um, trim sections poly 4.07 um and pd 4.87 um,
 n-wells on VREF (generic_pd.patch, sizes from fit.py). It runs on copies of the
 kit's res_generic_pd and pd2nw junction without rs (design notes). Box TC at
-code 32 before trim is 1.01 ppm/C at tt (1.97 ppm/C at a share of 0.40).
+code 32 before trim is 1.01 ppm/C at tt (1.97 ppm/C at a share of 0.40). The
+fit was rerun with the trim procedure's box-TC arithmetic (``make
+skew-attempts`` at commit 588b592, build/skew/generic_pd/fit.log): it returns
+these sizes within 0.01 um, and 1.01 ppm/C before its last section step (1.06
+ppm/C after it).
 
 Run: ``make skew-attempts`` (build/skew/generic_pd/trim, tt, schematic).
 
