@@ -24,11 +24,6 @@ set riser_nets {trigger en enb vdd vss}
 set track_pitch 0.45
 set nfet_y -2.7
 
-# Magic breaks a contact that a metal is later painted across, so every cut is kept
-# back and painted once all the metal is down.
-set cuts {}
-proc cut {layer x1 y1 x2 y2} { lappend ::cuts [list $layer $x1 $y1 $x2 $y2] }
-
 # Via centres go on the 5 nm grid first: a centre on a half step can round to a via
 # 5 nm short of the cut and its borders, and Magic then writes no cut.
 proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
@@ -38,7 +33,7 @@ proc via1 {x y} {
     set y [grid $y]
     rect m1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     rect m2 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
@@ -46,7 +41,7 @@ proc via2 {x y} {
     set y [grid $y]
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    cut via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
 proc tap_strip {kind x1 x2 y} {
@@ -54,8 +49,8 @@ proc tap_strip {kind x1 x2 y} {
     rect $kind $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     rect li $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
     rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-    cut $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    cut mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
 # tracks: the top channel above the pfets, the gate channel between the rows, the bottom one below the nfets
@@ -140,7 +135,5 @@ pin en_in m2 [lindex $reach(gate,en_in) 0] $gate_y(en_in)
 foreach net {en enb vdd vss} {
     pin $net m3 $riser_x($net) [expr {($tap_top + $tap_bottom) / 2.0}]
 }
-
-foreach item $cuts { rect {*}$item }
 
 finish enable_buffer

@@ -26,7 +26,7 @@ set branch_bits(a) {
 set branch_bits(b) [lrepeat 8 {0 1 2}]
 set top_bits {3 4 5}
 
-# Tree B is held at code 32: the select track of every bit to vss except bit 5.
+# Tree B is held at code 32 by tying its select tracks to vdd and vss.
 set held_code 32
 
 # Across a tree, u runs from the pfet centre away from the strings.
@@ -41,11 +41,6 @@ set join_u(in0) 12.3
 set join_u(in1) 13.0
 set tap_u 13.9
 
-# Magic breaks a contact that a metal is later painted across, so every cut is kept
-# back and painted once all the metal is down.
-set cuts {}
-proc cut {layer x1 y1 x2 y2} { lappend ::cuts [list $layer $x1 $y1 $x2 $y2] }
-
 # Via centres go on the 5 nm grid first: a centre on a half step can round to a via
 # 5 nm short of the cut and its borders, and Magic then writes no cut.
 proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
@@ -55,7 +50,7 @@ proc via1 {x y} {
     set y [grid $y]
     rect m1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     rect m2 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
@@ -63,7 +58,7 @@ proc via2 {x y} {
     set y [grid $y]
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    cut via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
 # m1 up to m3 at one point
@@ -78,8 +73,8 @@ proc tap_strip {kind x1 x2 y} {
     rect $kind $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     rect li $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
     rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-    cut $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    cut mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
 # Place a generated device turned a quarter anticlockwise, centred on x, y.
@@ -305,8 +300,8 @@ foreach tree {a b} sign {1 -1} {
     trect nsd -1.5 -4.0 -0.9 4.0
     trect li -1.38 -3.9 -1.02 3.9
     trect m1 -1.38 -3.9 -1.02 3.9
-    cut nsc -1.285 [ty -3.8] -1.115 [ty 3.8]
-    cut mcon -1.285 [ty -3.8] -1.115 [ty 3.8]
+    rect nsc -1.285 [ty -3.8] -1.115 [ty 3.8]
+    rect mcon -1.285 [ty -3.8] -1.115 [ty 3.8]
     set well_y($tree) [ty 0]
 
     # substrate strip beyond the nfets
@@ -494,7 +489,5 @@ hwire m1 $x_ground [expr {$ring_x1 + 0.3}] 0 0.36
 foreach y [list 0 $strip_y(a) $strip_y(b)] { stack $x_ground $y }
 vwire m3 $x_ground $strip_y(b) $strip_y(a) 0.3
 pin vss m1 [expr {$ring_x1 + 0.3}] 0
-
-foreach item $cuts { rect {*}$item }
 
 finish trim_ladder
