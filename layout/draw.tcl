@@ -29,16 +29,34 @@ proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# Via centres go on the 5 nm grid first: a centre on a half step rounds to a via
+# 5 nm short of its cut and borders, and Magic then writes no cut.
+proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
+
 proc via1 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     rect m1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     rect m2 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# tap strip along x in li and m1 over a tap diffusion (psd or nsd)
+proc tap_strip {kind x1 x2 y} {
+    set contact [expr {$kind eq "psd" ? "psc" : "nsc"}]
+    rect $kind $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect li $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
 # a port: a small square of metal, labelled and made a port of the top cell

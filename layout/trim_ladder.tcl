@@ -41,40 +41,10 @@ set join_u(in0) 12.3
 set join_u(in1) 13.0
 set tap_u 13.9
 
-# Via centres go on the 5 nm grid first: a centre on a half step can round to a via
-# 5 nm short of the cut and its borders, and Magic then writes no cut.
-proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
-
-proc via1 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect m1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect m2 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
 # m1 up to m3 at one point
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
-}
-
-# tap strip along x in li and m1 over a tap diffusion (psd or nsd)
-proc tap_strip {kind x1 x2 y} {
-    set contact [expr {$kind eq "psd" ? "psc" : "nsc"}]
-    rect $kind $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect li $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-    rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
 # Place a generated device turned a quarter anticlockwise, centred on x, y.
