@@ -134,6 +134,7 @@ foreach {name gate roles} {
     if {$name eq "tail_dummy_l"} { set tail_left $x1 }
     set x $x2
 }
+set tail_bottom $y1
 set tail_rail [expr {$y1 + 0.265}]
 hwire m1 [expr {$tail_left + 0.2}] [expr {$x2 - 0.2}] $tail_rail 0.3
 
@@ -141,6 +142,11 @@ hwire m1 [expr {$tail_left + 0.2}] [expr {$x2 - 0.2}] $tail_rail 0.3
 rect m1 [expr {$rz_right - 0.4}] [expr {min($rz_rail, $tail_rail) - 0.15}] \
     [expr {$tail_left + 0.4}] [expr {max($rz_rail, $tail_rail) + 0.15}]
 pin vss m1 [expr {$row_x + 1.0}] $rz_rail
+
+# Cc lies over the tail row and the channel, 33.4 um from the tail row's bottom; the
+# load pair starts above it so that no plate covers part of the pair
+set cc_height 33.4
+set load_bottom [expr {max($channel_top, $tail_bottom + $cc_height + 0.5)}]
 
 # load pair: units of one finger in ABBA ABBA order, the second half mirrored,
 # so both devices share a centroid and see both source sides equally
@@ -156,7 +162,7 @@ foreach role $order index [range_of [llength $order]] {
 lappend units [list load_dummy_r - dummy]
 foreach unit $units {
     lassign $unit name gate roles
-    lassign [fet $name sky130_fd_pr__pfet_01v8 p 50 4 1 $x $channel_top $gate $roles] x1 y1 x2 y2
+    lassign [fet $name sky130_fd_pr__pfet_01v8 p 50 4 1 $x $load_bottom $gate $roles] x1 y1 x2 y2
     set x $x2
 }
 set load_rail [expr {$y2 - 0.265}]
@@ -164,7 +170,7 @@ hwire m1 [expr {$row_x + 0.2}] [expr {$x2 - 0.2}] $load_rail 0.3
 pin vdd m1 [expr {$row_x + 1.0}] $load_rail
 
 # EN switch after the pair; its own rail climbs to the pair's
-lassign [fet off sky130_fd_pr__pfet_01v8 p 0.42 1 1 [expr {$x + 1.5}] $channel_top en {vdd pgate}] x1 y1 x2 y2
+lassign [fet off sky130_fd_pr__pfet_01v8 p 0.42 1 1 [expr {$x + 1.5}] $load_bottom en {vdd pgate}] x1 y1 x2 y2
 set off_x [expr {($x1 + $x2) / 2.0}]
 hwire m1 [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.265}] 0.3
 vwire m1 $off_x [expr {$y2 - 0.265}] $load_rail 0.3
@@ -173,9 +179,8 @@ set right_edge $x2
 
 # Cc over the tail row, its right edge on the block's. The top plate reaches the comp
 # track through a via stack left of the metal3 plate, 1.34 um clear of it (capm.11).
-set cc_height 33.4
 lassign [place sky130_fd_pr__cap_mim_m3_1 cc [expr {$right_edge - 34.86}] \
-    [expr {$rz_bottom + $cc_height / 2.0}] w 33 l 33 wmax 33 lmax 33] x1 y1 x2 y2
+    [expr {$tail_bottom + $cc_height / 2.0}] w 33 l 33 wmax 33 lmax 33] x1 y1 x2 y2
 set stack_x [expr {$x1 - 1.8}]
 set stack_y $track_y(n,comp)
 hwire m4 $stack_x [expr {$x1 + 1.5}] $stack_y 0.6
