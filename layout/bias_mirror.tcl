@@ -11,12 +11,6 @@ snap internal
 set track_pitch 0.7
 set tracks {vdd bias_src nbias enb vref pref pgate}
 
-proc range_of {count} {
-    set values {}
-    for {set k 0} {$k < $count} {incr k} { lappend values $k }
-    return $values
-}
-
 proc rail_contacts {x1 x2 y} {
     for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.9} {set x [expr {$x + 1.0}]} { mcon $x $y }
 }
@@ -79,7 +73,6 @@ lappend pins(vdd) [list $riser_x $rail_y]
 # the bias device, then M_core in two halves either side of the pgood leg, all one finger size
 lassign [fet bias sky130_fd_pr__pfet_01v8 14.375 1 8 $x pgate {bias_src nbias} none] x1 y1 x2 y2
 set x $x2
-set pfet_left $x1
 foreach {name nf roles} {core_a 10 {vdd vref} pref 3 {vdd pref} core_b 10 {vdd vref}} {
     lassign [fet $name sky130_fd_pr__pfet_01v8 16 1 $nf $x pgate $roles vdd] x1 y1 x2 y2
     set x $x2

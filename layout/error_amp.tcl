@@ -109,7 +109,6 @@ set rz_l 14.6
 set rz_height [expr {$rz_l + 5.82}]
 lassign [place sky130_fd_pr__res_high_po_1p41 rz $row_x [expr {-$rz_height / 2.0}] \
     w 1.41 l $rz_l nx $rz_units m 1] x1 y1 x2 y2
-set rz_bottom $y1
 rail_contacts $x1 $x2 [expr {$y1 + 0.265}]
 set rz_rail [expr {$y1 + 0.265}]
 hwire m1 [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $rz_rail 0.3

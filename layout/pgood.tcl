@@ -230,7 +230,7 @@ foreach ch {1 2} {
     }
 }
 
-# Stubs from the two rows must not meet: report any pair of nets whose stubs come
+# Stubs from the two rows must not meet: stop on any pair of nets whose stubs come
 # within stub_gap of each other over a common height.
 set stubs {}
 foreach key [array names pins] {
@@ -245,7 +245,7 @@ foreach a $stubs {
         lassign $a net_a xa low_a high_a
         lassign $b net_b xb low_b high_b
         if {$net_a ne $net_b && abs($xa - $xb) < $stub_gap && $low_a < $high_b + 0.5 && $low_b < $high_a + 0.5} {
-            puts "stub clash: $net_a at $xa and $net_b at $xb"
+            error "stub clash: $net_a at $xa and $net_b at $xb"
         }
     }
 }
