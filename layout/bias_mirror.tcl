@@ -87,19 +87,8 @@ foreach net $tracks {
     set track_y($net) [expr {$channel_top - $number * $track_pitch}]
     incr number
 }
-foreach net [array names pins] {
-    set xs {}
-    foreach pin $pins($net) {
-        lassign $pin px py
-        via1 $px $py
-        vwire m2 $px $py $track_y($net) 0.3
-        via1 $px $track_y($net)
-        lappend xs $px
-    }
-    set x_min [tcl::mathfunc::min {*}$xs]
-    hwire m1 $x_min [tcl::mathfunc::max {*}$xs] $track_y($net) 0.3
-    if {$net in {nbias enb vref pref pgate}} { pin $net m1 $x_min $track_y($net) }
-}
+set left [join_on_tracks [array get pins] [array get track_y]]
+foreach net {nbias enb vref pref pgate} { pin $net m1 [dict get $left $net] $track_y($net) }
 
 # en is a port with nothing on it inside the block
 pin en m1 1.2 [expr {$track_y(pgate) - $track_pitch}]

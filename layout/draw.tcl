@@ -59,6 +59,36 @@ proc tap_strip {kind x1 x2 y} {
     rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
+proc via3 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Each net's pins drop on m2 to the net's own m1 track, which joins them.
+# Takes the pin lists and track heights as array lists; returns each net's leftmost x.
+proc join_on_tracks {pin_list track_list} {
+    array set pins $pin_list
+    array set track $track_list
+    set left {}
+    foreach net [array names pins] {
+        set xs {}
+        foreach pin $pins($net) {
+            lassign $pin px py
+            via1 $px $py
+            vwire m2 $px $py $track($net) 0.3
+            via1 $px $track($net)
+            lappend xs $px
+        }
+        set x_min [tcl::mathfunc::min {*}$xs]
+        hwire m1 $x_min [tcl::mathfunc::max {*}$xs] $track($net) 0.3
+        dict set left $net $x_min
+    }
+    return $left
+}
+
 # a port: a small square of metal, labelled and made a port of the top cell
 proc pin {name layer x y} {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]

@@ -14,12 +14,6 @@ set riser_x 1.0
 set row_x 2.5
 set track_pitch 0.7
 
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # ring tap contacts along one edge of a unit's ring, under the row's m1 rail
 proc rail_contacts {x1 x2 y} {
     for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.9} {set x [expr {$x + 1.0}]} { mcon $x $y }

@@ -80,17 +80,8 @@ foreach net $tracks {
     set track_y($net) [expr {$channel_top - $number * $track_pitch}]
     incr number
 }
-foreach net [array names pins] {
-    set xs {}
-    foreach pin $pins($net) {
-        lassign $pin px py
-        via1 $px $py
-        vwire m2 $px $py $track_y($net) 0.3
-        via1 $px $track_y($net)
-        lappend xs $px
-    }
-    set x_min [tcl::mathfunc::min {*}$xs]
-    hwire m1 $x_min [tcl::mathfunc::max {*}$xs] $track_y($net) 0.3
+set left [join_on_tracks [array get pins] [array get track_y]]
+dict for {net x_min} $left {
     if {$net ne "vss"} { pin $net m1 $x_min $track_y($net) }
 }
 
