@@ -183,6 +183,56 @@ use an opened copy of the top (benches/ramflat_open.spice) with the offset as a
 source between the ladder's sense_a and the core's pin, and the loop probes on
 top-level nets.
 
+**R_A and R_B alternated column by column.** The first drawing put the A and
+B units in ABAB order, so each branch's centroid sat one unit pitch from the
+other's and a linear sheet gradient along the row became a ratio error between
+the branches. Both materials' rows are now in ABBA order over all of a leg's
+units (upper and lower legs together), which leaves the centroids 1/7 pitch
+apart in the poly row and 1/17 pitch in the nd row.
+
+Layout of the other blocks
+--------------------------
+
+**Vias on a half grid step lost their cuts.** Columns placed at 2.5 nm offsets
+(0.5125 um and the like) rounded to 0.255 um via1 boxes, for which Magic writes
+no cut, so string nodes and select gates of the ladder floated in LVS. The
+shared via procedures now snap the centre to the 5 nm grid first.
+
+**The ladder's tree wells were tapped at one end only.** Each 210 um row of
+tree pfets had its n-tap at the left end, which broke the latch-up spacing
+(LU.3, nwell.4). An n-tap strip runs along each pfet row, which took the
+ladder from 13,572 to 14,043 um2.
+
+**Rz in twelve units lost the inner loop's margin.** Splitting the 195 um
+nulling resistor into twelve units added eleven heads of about 255 Ohm, and the
+Rz pole moved down: the local loop around M_core read 56.4, 55.7 and 59.2
+degrees with error_amp extracted. The units are 14.6 um (43.4 kOhm in all) in
+the schematic and the drawing, which gives 59.4, 58.8 and 61.9 degrees.
+
+**Cc's top plate was open.** A via3 drawn as a bare 0.2 um cut gives Magic no
+contact, so comp was left unconnected in LVS. The shared via3 is drawn with its
+cut and borders. The comp via stack also sits 1.8 um from the plate, because
+0.9 um broke the MIM's spacing to unrelated metal3.
+
+**Per-unit rails were 0.1 um apart.** hwire extends a wire by half its width
+past its end points, so rails drawn unit by unit in error_amp ended too close
+(m1 spacing) and some pfets reached vdd only through the well. Each row has one
+continuous rail.
+
+**Stale subcells in search_gate.** The script saved its gate subcells as .mag
+files in the working folder, and the next build loaded those and painted over
+them, which gave W = 0.43 um pfets in LVS. The subcells now stay in memory.
+
+**The comparator pair was too far from its taps.** The middle of the 42 um
+fingers was more than 15 um from a tap (LU.2). Tap columns between the pair's
+units, joined to the guard ring, fix it.
+
+**The sheet-skew fit had not followed the top.** doc/sheet_skew/fit.py listed
+the cells of the top from before the search blocks, so ngspice refused its
+netlist ("too few nodes" on search_gate's instance). It includes
+trim_comparator and search_gate, and it takes its box TC from the trim
+procedure's arithmetic, so both compute the TC one way.
+
 Power-good and enable
 ---------------------
 

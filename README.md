@@ -173,21 +173,26 @@ make sim     # the whole circuit at typical, core extracted: prints VREF and PGO
 make test    # unit tests, then signoff run on each configuration
 ```
 
-Both draw the core first (`make layout`) and compile the search logic for d_cosim
+Both draw every block first (`make layout`) and compile the search logic for d_cosim
 (`make cosim`), and need ngspice with libngspice, Magic, Icarus Verilog, Yosys,
 OpenROAD with the stock flow under `$FLOW_HOME`, tclsh, python3, make and the `signoff`
 command, with the SKY130 kit under `$PDK_ROOT`.
 `.ci/run` installs make, rsync and python3 where they are missing and then calls
-`make test`. Two longer runs stay outside CI, with their results committed:
+`make test`. Three longer runs stay outside CI, with their results committed:
 `make crossings` (doc/crossings.rst), `make skew-attempts` (doc/sheet_skew/) and
 `make plots` (doc/plots/, which needs gnuplot). `make model-parts` regenerates
-model/parts.svh from the model bench.
+model/parts.svh from the model bench, and `make layout-png` redraws the layout
+pictures.
 
 `signoff` is the project's sign-off tool and the project needs it. It runs every
-bench of `signoff/ramflat.toml` and `signoff/bgr_core.toml` at the specification's
-corners and judges each figure against the locked rows in `signoff/*.limits.toml`,
-copies of the lock made with `rsync -rl --exclude pending ../shared/lock/ .` and
-never edited.
+bench of `signoff/ramflat.toml` and of each drawn block's configuration at the
+specification's corners and judges each figure against the locked rows in
+`signoff/*.limits.toml`, copies of the lock made with
+`rsync -rl --exclude pending ../shared/lock/ .` and never edited. `make signoff`
+runs the whole circuit on four ngspice processes and the block configurations
+beside it, one process each and the two search blocks first, so that no more
+than eight run at once. Every configuration runs, the logs are printed, and the
+target fails at the end if any configuration failed.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints.
 
@@ -227,8 +232,8 @@ redraws the picture with layout/plot_layout.py. The core is 14,224 um2.
 | rtl/ | `trim_search.sv`, the search logic |
 | logic/ | the self-checking Icarus bench of the search logic around the model |
 | flow/ | the stock OpenROAD flow on trim_search (sky130hd, slow and fast corners) |
-| layout/ | the Magic script of bgr_core and its plot script |
-| signoff/ | `ramflat.toml`, `bgr_core.toml`, the copied lock and `pending` |
+| layout/ | one Magic script a block, the drawing procedures they share (`draw.tcl`) and the plot script |
+| signoff/ | `ramflat.toml` (the whole circuit), one configuration a drawn block, the copied lock and `pending` |
 | crossings/ | the crossing corners and their run script (`make crossings`) |
 | doc/ | datasheet and its curves (`make plots`), curvature fit, design review, design notes, crossings table, sheet-skew attempts |
 | tests/ | unit tests of the trim arithmetic, session, model fit and bench top, decks in tests/cases/, planted faults in tests/faults/ |
