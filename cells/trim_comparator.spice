@@ -23,7 +23,10 @@ xbias_clear nbias_on off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as
 xbias_sink pbias nbias_on foot vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_copy cbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias_local cbias cbias foot vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The local diode, the tails and the output sink are L = 2, so that they fit under the
+* input pair. Their ratios and currents are those of L = 4 at twice the width, and their
+* mismatch moves only the stage currents, not the offset.
+xbias_local cbias cbias foot vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * holds the pfet diode off while off
 xpbias_off pbias on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -42,7 +45,7 @@ xload_clear load_supply off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218
 
 * stage 1
 * 1 uA, four times the local diode
-xtail1 tail1 cbias foot vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtail1 tail1 cbias foot vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 1008 um2 each in weak inversion. The kit's 3.4 mV um per device gives 0.15 mV sigma for the pair.
 xin_vref d1a in_vref tail1 vss sky130_fd_pr__nfet_01v8 w=336 l=3 ad=97.44 as=97.44 pd=672.58 ps=672.58
 xin_refin d1b refin tail1 vss sky130_fd_pr__nfet_01v8 w=336 l=3 ad=97.44 as=97.44 pd=672.58 ps=672.58
@@ -56,7 +59,7 @@ xload1a load_supply d1a vss sky130_fd_pr__res_high_po w=0.35 l=800
 xload1b load_supply d1b vss sky130_fd_pr__res_high_po w=0.35 l=800
 
 * stage 2
-xtail2 tail2 cbias foot vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail2 tail2 cbias foot vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 100 um2 each, its offset divided by the first stage's gain of about 8
 xin2a d2a d1a tail2 vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xin2b d2b d1b tail2 vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -65,7 +68,7 @@ xload2a load_supply d2a vss sky130_fd_pr__res_xhigh_po w=0.35 l=272
 xload2b load_supply d2b vss sky130_fd_pr__res_xhigh_po w=0.35 l=272
 
 * stage 3
-xtail3 tail3 cbias foot vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail3 tail3 cbias foot vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xin3a d3a d2a tail3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xin3b d3b d2b tail3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * lvt mirror, 0.6 V source-gate at 0.25 uA against 1.1 V for a plain pfet
@@ -79,7 +82,7 @@ xd3b_off d3b on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 xout_p d4 d3b out_source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The lvt pfet leaks nanoamperes at 125 C with its gate at VDD, so a long switch cuts its source while off.
 xout_switch out_source off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xout_sink d4 cbias foot vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout_sink d4 cbias foot vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * holds the output low while off
 xd4_off d4 off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
