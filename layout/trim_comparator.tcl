@@ -231,7 +231,8 @@ lassign [load xload2b sky130_fd_pr__res_xhigh_po_0p35 [expr {$x2 + 0.5}] $load_b
 # Routing: every pin rises or falls in m2 to its net's m3 track, which spans the net's pins.
 # Pins on the pair and on the load tops fall, the rest rise. Two risers of different nets
 # closer than the m2 pitch must not overlap, and the switching nets keep their tracks off
-# the input pair, so the track order is searched until both hold.
+# the input pair. The track order below holds both; the script counts any conflict and
+# stops, so a move of a device shows at once.
 proc riser_conflicts {order} {
     global pins track_base track_pitch switching band_top
     set index 0
@@ -263,51 +264,19 @@ proc riser_conflicts {order} {
     return $count
 }
 
-foreach pin $pins {
-    lassign $pin net x y row
-    set falls [expr {$row eq "pair" || ($row eq "load" && $y > $pair_top - 6.0)}]
-    if {$falls} { set high($net) 1 } else { set low($net) 1 }
-}
-set low_only {}
-set shared {}
-set high_only {}
-foreach pin $pins {
-    set net [lindex $pin 0]
-    if {$net in $low_only || $net in $shared || $net in $high_only} continue
-    if {[info exists low($net)] && [info exists high($net)]} {
-        lappend shared $net
-    } elseif {[info exists low($net)]} {
-        lappend low_only $net
-    } else {
-        lappend high_only $net
-    }
-}
 set track_base 0.6
 set switching {on off half below below_b d4 d3b out_source}
-set best [concat $low_only $shared $high_only]
-set best_count [riser_conflicts $best]
-expr {srand(7)}
-for {set trial 0} {$trial < 20000 && $best_count > 0} {incr trial} {
-    set order $best
-    set a [expr {int(rand() * [llength $order])}]
-    set b [expr {int(rand() * [llength $order])}]
-    set swap [lindex $order $a]
-    lset order $a [lindex $order $b]
-    lset order $b $swap
-    set count [riser_conflicts $order]
-    if {$count <= $best_count} {
-        set best $order
-        set best_count $count
-    }
-}
-if {$best_count > 0} {
+set tracks {half_source d4 out_source on cbias pbias d3b tail2 below off refin half tail3 below_b
+    nbias_on in_vref d3a vref load_supply vdd d2a foot d1a tail1 d2b d1b nbias}
+set conflicts [riser_conflicts $tracks]
+if {$conflicts > 0} {
     set conflict_report 1
-    riser_conflicts $best
-    error "$best_count riser conflicts or switching tracks over the pair remain"
+    riser_conflicts $tracks
+    error "$conflicts riser conflicts or switching tracks over the pair"
 }
 
 set index 0
-foreach net $best {
+foreach net $tracks {
     set track_y($net) [expr {$track_base + $index * $track_pitch}]
     incr index
 }
@@ -324,7 +293,7 @@ foreach pin $pins {
 }
 
 # Two risers of one net closer than the m2 pitch are joined into one plate, to avoid a narrow gap.
-foreach net $best {
+foreach net $tracks {
     set list [lsort -real -index 0 $risers($net)]
     for {set i 1} {$i < [llength $list]} {incr i} {
         lassign [lindex $list [expr {$i - 1}]] x_left low_left high_left
@@ -336,7 +305,7 @@ foreach net $best {
     }
 }
 set ports {vref refin half below on off nbias vdd}
-foreach net $best {
+foreach net $tracks {
     set right [tcl::mathfunc::max {*}$span($net)]
     hwire m3 [tcl::mathfunc::min {*}$span($net)] $right $track_y($net) 0.5
     if {$net in $ports} { pin $net m3 $right $track_y($net) }
