@@ -9,8 +9,6 @@ snap internal
 set track_pitch 0.8
 set pins {}
 
-proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
-
 # Place a generated device with the lower-left corner of its box at x, y; returns its box in um.
 proc generate {device name x y args} {
     box values 0 0 0 0
@@ -88,6 +86,34 @@ proc load {name device x y parts from to} {
     lappend pins [list $from [expr {$x + 0.175}] $head_top(0) load]
     lappend pins [list $to [expr {$x + 0.175 + $last * 0.83}] [expr {$units % 2 ? $bottom : $head_top($last)}] load]
     return [list $x $y $x2 $y2]
+}
+
+# A res_xhigh_po load drawn by the generator as one snake of fingers at the 0.83 um pitch,
+# turned so that its first end is on top. Its ends are li only, so each gets an mcon. Its body resistance depends on the voltage across
+# it, and series units left zero-current nodes between them on which ngspice's DC sweeps
+# stopped with a singular matrix while the comparator was off. The snake is flattened
+# into the block, so that the markers of the two loads merge into one instead of
+# leaving a sliver between two cells.
+proc snake_load {name device x y fingers length from to} {
+    global pins
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name w 0.35 l $length nx $fingers snake 1 guard 0
+    select cell $name
+    upsidedown
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {[u $x] - $x1}]i
+    move n [expr {[u $y] - $y1}]i
+    flatten -doinplace
+    select clear
+    set top [expr {$y + ($y2 - $y1) / 200.0}]
+    set last_y [expr {$fingers % 2 ? $y + 1.08 : $top - 1.08}]
+    set ends [list [expr {$x + 0.175}] [expr {$top - 1.08}] [expr {$x + 0.175 + ($fingers - 1) * 0.83}] $last_y]
+    foreach {end_x end_y} $ends net [list $from $to] {
+        mcon $end_x $end_y
+        lappend pins [list $net $end_x $end_y load]
+    }
+    return [list $x $y [expr {$x + ($x2 - $x1) / 200.0}] $top]
 }
 
 proc row {row x y rail tap} {
@@ -225,8 +251,9 @@ set longest [expr {floor(($ring_top - 0.3 - $load_bottom - 4.16) * 20.0) / 20.0}
 set parts [list [list $longest 21] [list [expr {800.0 - 21 * $longest}] 1]]
 lassign [load xload1a sky130_fd_pr__res_high_po_0p35 $x $load_bottom $parts load_supply d1a] x1 y1 x2 y2
 lassign [load xload1b sky130_fd_pr__res_high_po_0p35 [expr {$x2 + 0.5}] $load_bottom $parts load_supply d1b] x1 y1 x2 y2
-lassign [load xload2a sky130_fd_pr__res_xhigh_po_0p35 [expr {$x2 + 0.5}] $load_bottom {{34 8}} load_supply d2a] x1 y1 x2 y2
-lassign [load xload2b sky130_fd_pr__res_xhigh_po_0p35 [expr {$x2 + 0.5}] $load_bottom {{34 8}} load_supply d2b] x1 y1 x2 y2
+# eight fingers of 33.74 um extract as 272 um with the bends
+lassign [snake_load xload2a sky130_fd_pr__res_xhigh_po_0p35 [expr {$x2 + 0.5}] $load_bottom 8 33.74 load_supply d2a] x1 y1 x2 y2
+lassign [snake_load xload2b sky130_fd_pr__res_xhigh_po_0p35 [expr {$x2 + 0.4}] $load_bottom 8 33.74 load_supply d2b] x1 y1 x2 y2
 
 # Routing: every pin rises or falls in m2 to its net's m3 track, which spans the net's pins.
 # Pins on the pair and on the load tops fall, the rest rise. Two risers of different nets

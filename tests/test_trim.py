@@ -4,6 +4,7 @@ import math
 import re
 import sys
 import subprocess
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -200,6 +201,20 @@ class SheetSkew(unittest.TestCase):
         for value in ("2", "0.5", "high", "", "inf", "nan"):
             with self.assertRaises(ValueError):
                 procedure.skew_overrides(value)
+
+
+class DcNetlist(unittest.TestCase):
+    def test_capacitors_go_and_the_rest_stays(self):
+        with tempfile.TemporaryDirectory() as folder:
+            lines = procedure.dc_netlist(CASES / "extracted_cell.spice", folder).read_text().splitlines()
+        self.assertEqual(lines, [
+            "* a cell as the extraction writes it, with a capacitor continued on a second line",
+            ".subckt divider top mid bottom vss",
+            "X0 top mid vss sky130_fd_pr__res_high_po_1p41 l=10",
+            "X1 mid bottom vss sky130_fd_pr__res_high_po_1p41",
+            "+ l=12",
+            ".ends",
+        ])
 
 
 class NgspiceSession(unittest.TestCase):

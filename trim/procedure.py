@@ -45,11 +45,33 @@ def code_drives(suffix="_drive"):
             f" - 2 * floor(floor(v(code) + 0.5) / {2 << bit}))" for bit in range(6)]
 
 
+def dc_netlist(netlist, folder):
+    """The cells' netlist without its capacitors, for decks of operating points and DC sweeps.
+
+    A capacitor carries no current there, but the thousands of coupling capacitors of the
+    extracted blocks widen the sparse matrix, which doubled the time of every code sweep.
+    """
+    kept = []
+    dropping = False
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = line[:1] in ("c", "C")
+        if not dropping:
+            kept.append(line)
+    path = Path(folder) / "cells_dc.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
 def write_deck(folder, header, netlist, overrides=()):
+    netlist = dc_netlist(netlist, folder)
     deck = Path(folder) / "trim.sp"
     deck.write_text("\n".join([
         "* Ramflat production trim",
-        "* KLU and longer iteration limits keep the 80 operating points of a run near 20 s.",
+        "* KLU and longer iteration limits for the 80 operating points of a run",
         ".options klu itl1=300 itl2=300",
         f'.include "{header}"',
         *overrides,
