@@ -30,7 +30,8 @@ vtrim5 trim5_drive 0 dc 0
 vclk clk_drive 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 vrefin refin_drive 0 dc 1.2
 
-.tran 20n 300u 0 50n
+* A 200 ns step limit gave the same codes, errors and currents as 50 ns at tt, in two thirds of the time.
+.tran 20n 300u 0 200n
 .save v(vdd) i(vdd) v(vref) v(pgood) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control

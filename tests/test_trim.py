@@ -217,6 +217,21 @@ class DcNetlist(unittest.TestCase):
         ])
 
 
+class MismatchHeader(unittest.TestCase):
+    def test_a_sample_is_seen_and_a_nominal_run_is_not(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sample = Path(folder) / "sample.spice"
+            sample.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+            nominal = Path(folder) / "nominal.spice"
+            nominal.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+            self.assertTrue(procedure.has_mismatch(sample))
+            self.assertFalse(procedure.has_mismatch(nominal))
+
+    def test_a_sample_trim_leaves_the_steps_out(self):
+        figures = procedure.trim(FakeSession(offset_mv=3.0), lambda error_mv: LINEAR_LAW, code_sweep=False)
+        self.assertEqual(set(figures), {"untrimmed_error_mv", "trim_code", "trimmed_error_mv", "tc_ppm"})
+
+
 class NgspiceSession(unittest.TestCase):
     """The session on real ngspice, with small decks of plain elements.
 

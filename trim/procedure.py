@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -103,35 +104,48 @@ def vref_at_code(session, code):
     return arithmetic.finite(session.vector("v(vref)"), 1, "VREF from ngspice")[0]
 
 
-def trim(session, law, curves=None):
+def trim(session, law, curves=None, code_sweep=True):
     """Figures of one part: the reading, the code, the check, the code sweep and the TC.
 
     law(error_mv) gives the designed VREF change from code 32 for every code. A dict given
-    as curves receives the two sweeps.
+    as curves receives the sweeps. Without code_sweep the step and range figures are left out.
     """
     reading = vref_at_code(session, arithmetic.MIDDLE)
 
     code = arithmetic.code_for(reading, law((reading - arithmetic.TARGET_V) * 1e3))
     trimmed = vref_at_code(session, code)
-    by_code = sweep(session, "vcode", 0, arithmetic.CODES - 1, 1, "VREF against code")
-    steps = arithmetic.steps_mv(by_code)
+    figures = {
+        "untrimmed_error_mv": (reading - arithmetic.TARGET_V) * 1e3,
+        "trim_code": code,
+        "trimmed_error_mv": abs(trimmed - arithmetic.TARGET_V) * 1e3,
+    }
+    if code_sweep:
+        by_code = sweep(session, "vcode", 0, arithmetic.CODES - 1, 1, "VREF against code")
+        steps = arithmetic.steps_mv(by_code)
+        if curves is not None:
+            curves["by_code"] = by_code
 
     session.command(f"alter vcode dc = {code}")
     by_temperature = sweep(session, "temp", *SWEEP_C, "VREF against temperature")
     temperatures = [SWEEP_C[0] + SWEEP_C[2] * index for index in range(len(by_temperature))]
-
     if curves is not None:
-        curves.update(by_code=by_code, temperatures=temperatures, by_temperature=by_temperature)
-    return {
-        "untrimmed_error_mv": (reading - arithmetic.TARGET_V) * 1e3,
-        "trim_code": code,
-        "trimmed_error_mv": abs(trimmed - arithmetic.TARGET_V) * 1e3,
-        "tc_ppm": arithmetic.box_tc_ppm(temperatures, by_temperature, trimmed),
-        "min_step_mv": min(steps),
-        "max_step_mv": max(steps),
-        "range_low_mv": (by_code[0] - by_code[arithmetic.MIDDLE]) * 1e3,
-        "range_high_mv": (by_code[-1] - by_code[arithmetic.MIDDLE]) * 1e3,
-    }
+        curves.update(temperatures=temperatures, by_temperature=by_temperature)
+
+    figures["tc_ppm"] = arithmetic.box_tc_ppm(temperatures, by_temperature, trimmed)
+    if code_sweep:
+        figures.update(
+            min_step_mv=min(steps),
+            max_step_mv=max(steps),
+            range_low_mv=(by_code[0] - by_code[arithmetic.MIDDLE]) * 1e3,
+            range_high_mv=(by_code[-1] - by_code[arithmetic.MIDDLE]) * 1e3,
+        )
+    return figures
+
+
+def has_mismatch(header):
+    """True for a mismatch sample: the model header turns the kit's mismatch switch on."""
+    text = Path(header).read_text()
+    return re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", text, re.M | re.I) is not None
 
 
 def main():
@@ -158,8 +172,10 @@ def main():
         for setting in ("set num_threads=1", "set ngbehavior=hsa"):
             session.command(setting)
         session.command(f"source {deck}")
+        # The code sweep takes four fifths of a run. trim_monotonic judges it at the nominal
+        # runs of every corner, so a mismatch sample makes the reading, the trim and the TC only.
         curves = {}
-        figures = trim(session, step_law.law_mv, curves)
+        figures = trim(session, step_law.law_mv, curves, code_sweep=not has_mismatch(args.header))
     except (SimulationError, arithmetic.BadReading) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
@@ -173,8 +189,9 @@ def main():
 
 def write_curves(folder, curves):
     """VREF against code at 27 C and against temperature at the trimmed code, for the datasheet's plots."""
-    (folder / "vref_by_code.dat").write_text(
-        "".join(f"{code} {vref:.7f}\n" for code, vref in enumerate(curves["by_code"])))
+    if "by_code" in curves:
+        (folder / "vref_by_code.dat").write_text(
+            "".join(f"{code} {vref:.7f}\n" for code, vref in enumerate(curves["by_code"])))
     (folder / "vref_by_temperature.dat").write_text(
         "".join(f"{temp:g} {vref:.7f}\n" for temp, vref in zip(curves["temperatures"], curves["by_temperature"])))
 
