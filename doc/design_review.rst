@@ -268,6 +268,69 @@ The same reading found these to close: the untrimmed error at opposite limits
 with res_iso_pw (within ±25 mV), the disabled and supply current with the
 search blocks added, the core area with the deep n-well rules, and CI time.
 
+Findings of the fourth reading
+------------------------------
+
+The fourth reading covered the drawing of the eight other leaf blocks and the
+sign-off that follows from it. DR23 (the drawn top's LVS) and DR25 (the noise
+floor) belong to the top and to the noise work and are not covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - DR21
+     - fault_startup and fault_model patched the schematics alone. Once their
+       blocks are drawn, the whole circuit simulates the extraction, so the
+       patched copy either fails LVS or runs the unchanged layout, and the
+       planted faults are no longer caught.
+     - faults of ramflat.toml stop catching
+     - each fault patches the block's script and its schematic together and
+       is rebuilt by ``make layout`` (the same tree-select swap in the ladder's
+       drawing, the start-up pull-down and its limit left out of both).
+     - faults check of ramflat.toml, each fault's row failing on the
+       extracted netlist of the patched copy
+   * - DR22
+     - The Makefile stopped at the first configuration that failed, so one
+       failure hid every configuration after it.
+     - hides failures in CI
+     - ``make signoff`` runs every configuration, prints every log and fails
+       at the end if any failed. ramflat_macro.limits.toml is copied with the
+       lock and gets its configuration once the top is drawn.
+     - ``make signoff`` in ``.ci/run``, ``signoff lock``
+   * - DR24
+     - With every block drawn, the whole circuit and nine block
+       configurations run one after the other take longer than the 30 minute
+       CI budget.
+     - CI budget
+     - the block configurations run beside the whole circuit, one ngspice
+       process each and the two search blocks first, under one limit of eight
+       processes. The trim and model benches drop the extracted capacitors
+       from their DC decks, which halves the code sweep.
+     - timed ``.ci/run`` on a clean clone
+   * - DR26
+     - trim_comparator could not fit 4,000 um2. The pair alone is 2,016 um2
+       of gate.
+     - block budget
+     - budget 6,000 um2. The first drawing took 10,729 um2 and a compacted
+       one 8,492 um2. The third keeps every sensitive size and fits at
+       5,985 um2, with the pair in 6-finger units, the tails and sinks at
+       L = 2 instead of 4 at the same W/L, and the loads beside the ring.
+     - trim_comparator.area_um2 in signoff/trim_comparator.toml
+   * - DR27
+     - ``xcc vref comp`` put Cc's bottom plate on comp, which pulls the Rz
+       pole down and costs the local loop up to a degree.
+     - risks ``phase_margin_inner`` after extraction
+     - ``xcc comp vref``, so the top plate is on comp and the bottom plate's
+       parasitic sits on VREF, where the 10 pF load hides it.
+     - loop bench with error_amp extracted (signoff/error_amp.toml):
+       phase_margin_inner 58.8 degrees at ss_cold
+
 Faults found in design
 ----------------------
 
