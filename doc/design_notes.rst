@@ -227,6 +227,39 @@ them, which gave W = 0.43 um pfets in LVS. The subcells now stay in memory.
 fingers was more than 15 um from a tap (LU.2). Tap columns between the pair's
 units, joined to the guard ring, fix it.
 
+**The comparator's folded loads stopped the trim sweeps.** With
+trim_comparator drawn, 76 of the 93 trim runs of the whole circuit stopped on a
+singular matrix at nodes between the units of its second-stage loads, and some
+with "out of range for ^" as those nodes ran off to 1e150 V. The comparator is
+off during a trim, so the loads carry no current, and the kit's res_xhigh_po
+body is a voltage-dependent expression that ngspice cannot always solve at zero
+current (a 1 GOhm bleed to VDD made the same deck solve). Each second-stage load
+is now one snake of eight fingers from the kit's generator, flattened into the
+block, so the extraction holds one device a load as the schematic does. All
+six trim runs at tt and ff_hot then finished (build/work/ramflat/trim3).
+
+**Extraction doubled the trim run.** The code sweep of a trim run took 88 s on
+the extracted circuit against 33 s on the schematic, measured on one deck at
+ff_hot. The extracted coupling capacitors carry no current in a DC analysis, but
+they widen the matrix, and without them the sweep took 48 s. The trim and model
+benches give ngspice the extracted netlist without its capacitors. A mismatch
+sample also leaves out the 64-code sweep, which trim_monotonic judges at the
+nominal run of every corner, because the sweep is four fifths of a run and 90 of
+the 95 trim runs are samples.
+
+**The search bench's 50 ns step limit cost time and nothing else.** At 200 ns the
+search bench gave the same code, error and currents at tt, in two thirds of the
+time. The function bench keeps 50 ns, because at 200 ns its early-PGOOD figure
+moved from 6.7 % to 5.6 % at tt.
+
+**trim_comparator did not fit its budget.** It was drawn at 10,729 um2, then
+compacted to 8,492 um2 against 6,000 um2. The pair is now six 28 um fingers a
+unit instead of four of 42 um, so its row is 28.6 um high, and the tails and
+sinks are L = 2 at half the width of the L = 4 devices, with the same W/L and
+currents. Their mismatch moves the stage currents, not the offset. Everything
+else sits in the pair's guard ring, and the loads stand beside it at its
+height, which gives 5,985 um2.
+
 **The sheet-skew fit had not followed the top.** doc/sheet_skew/fit.py listed
 the cells of the top from before the search blocks, so ngspice refused its
 netlist ("too few nodes" on search_gate's instance). It includes
