@@ -13,12 +13,14 @@ png, sources = sys.argv[1], sys.argv[2:]
 if not sources:
     sys.exit("usage: plot_layout.py OUT.png BLOCK.gds [BLOCK.gds ...]")
 
-# every block's top cell placed left to right in one layout, bottoms aligned, with its name below
+# every block's top cell placed in rows left to right, bottoms aligned, with its name below;
+# a row ends once it is as wide as ROW_UM
+ROW_UM = 480.0
 merged = db.Layout()
 merged.dbu = 0.005
 top = merged.create_cell("blocks")
 names = merged.layer(235, 0)
-x = 0.0
+x, y, row_height = 0.0, 0.0, 0.0
 for source in sources:
     block = db.Layout()
     block.read(source)
@@ -26,9 +28,12 @@ for source in sources:
     target = merged.create_cell(cell.name)
     target.copy_tree(cell)
     box = target.dbbox()
-    top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-    top.shapes(names).insert(db.DText(cell.name, db.DTrans(x + box.width() / 2, -6)))
-    x += box.width() + 15
+    if x > 0 and x + box.width() > ROW_UM:
+        x, y, row_height = 0.0, y - row_height - 30, 0.0
+    top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, y - box.height() - box.bottom)))
+    top.shapes(names).insert(db.DText(cell.name, db.DTrans(x + box.width() / 2, y - box.height() - 8)))
+    row_height = max(row_height, box.height())
+    x += box.width() + 20
 with tempfile.TemporaryDirectory() as folder:
     combined = os.path.join(folder, "blocks.gds")
     merged.write(combined)
@@ -37,7 +42,7 @@ with tempfile.TemporaryDirectory() as folder:
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "4")
+    view.set_config("default-text-size", "6")
     view.load_layout(combined, True)
     view.max_hier()
 
