@@ -294,14 +294,17 @@ a simulation.
 Layout
 ------
 
-Only the core (bgr_core) is drawn. It holds the 5 by 5 pnp_05v5 array in common
-centroid with Q1 at its centre, the R_A and R_B legs interdigitated with dummies,
+Every analog block is drawn, each by its own Magic script from the kit's
+device generators, and each is clean in DRC (KLayout and Magic) and matches its
+schematic in LVS (netgen) in its own configuration (``signoff run
+signoff/BLOCK.toml``). The core holds the 5 by 5 pnp_05v5 array in common
+centroid with Q1 at its centre, the R_A and R_B legs in ABBA order with dummies,
 R1, R_g and R_h in line with them, and the amplifier's input pair ABBA between
-dummies. It is 14,224 um2 (``signoff run signoff/bgr_core.toml``), clean in DRC
-(KLayout and Magic) and LVS (netgen). Its ports are labelled on metal in the top
-cell.
+dummies. The drawn blocks take 49,419 um2 together; the table in the README
+gives each block's area against its budget. The top that places them is not
+drawn yet.
 
-.. image:: bgr_core_layout.png
+.. image:: plots/layout_blocks.png
    :width: 600
 
 Curves
@@ -345,5 +348,4 @@ holds at typical. The kit's sf models give the pnp a lower current gain,
 which puts VREF 2.5 mV low at code 32 with an unchanged slope. The trim
 corrects it with code 34, and each code away from 32 tilts VREF by about
 4 ppm/C (schematic with the core extracted, sweeps of the trim bench's deck
-listed in the design notes). Only the core is drawn, so every other block is judged on its
-schematic with estimated wire loads.
+listed in the design notes, schematic with the core extracted).

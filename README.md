@@ -189,7 +189,7 @@ bench of `signoff/ramflat.toml` and of each drawn block's configuration at the
 specification's corners and judges each figure against the locked rows in
 `signoff/*.limits.toml`, copies of the lock made with
 `rsync -rl --exclude pending ../shared/lock/ .` and never edited. `make signoff`
-runs the whole circuit on four ngspice processes and the block configurations
+runs the whole circuit on five ngspice processes and the block configurations
 beside it, one process each and the two search blocks first, so that no more
 than eight run at once. Every configuration runs, the logs are printed, and the
 target fails at the end if any configuration failed.
@@ -211,15 +211,30 @@ second material is res_generic_nd, the n+ diffusion resistor (TC1 1.422e-3/K aga
 
 ## Layout
 
-![bgr_core layout](doc/bgr_core_layout.png)
+![the drawn blocks](doc/plots/layout_blocks.png)
 
-Only bgr_core is drawn. layout/bgr_core.tcl places the kit's generated devices in Magic
-and wires them with straight segments: the 5 by 5 pnp_05v5 array in common centroid with
-Q1 in the centre and a guard ring (lower right), the input pair ABBA between dummies
-(lower left), and above them R_A and R_B in res_high_po and res_generic_nd, interdigitated
-with dummies at both ends, with R1, R_g and R_h in line. Every port is labelled on metal
-in the top cell. `make layout` writes build/layout/bgr_core.gds, and `make layout-png`
-redraws the picture with layout/plot_layout.py. The core is 14,224 um2.
+Every analog block is drawn by its own short Magic script, layout/BLOCK.tcl, from the
+kit's device generators and straight scripted wires, with the drawing procedures that
+all of them share in layout/draw.tcl. `make layout` writes build/layout/BLOCK.gds for
+each, and `make layout-png` redraws the pictures with layout/plot_layout.py. Each block
+has one substrate tie net, its wells tied inside and every port labelled on metal in
+its top cell.
+
+| block | area (um2) | budget (um2) | matching |
+|---|---|---|---|
+| bgr_core | 14,224 | 30,000 | pnp array in common centroid with Q1 in the centre and a guard ring; R_A and R_B in ABBA order with dummies at both ends; input pair ABBA between dummies |
+| trim_ladder | 14,043 | 15,000 | the two graded strings as identical 64-unit rows with dummies, each gate tree under its string, in one guard ring |
+| error_amp | 5,636 | 6,000 | load pair ABBA between dummies, tail copies and the nbias diode in one row; Cc one MIM, top plate on comp; Rz in twelve units |
+| trim_comparator | 5,985 | 6,000 | input pair D A B B A D in a guard ring with tap columns; second-stage loads as one snake each |
+| pgood | 3,659 | 4,000 | the comparator pairs side by side in two bands |
+| startup | 2,173 | 4,000 | one row |
+| bias_mirror | 1,791 | 4,000 | M_core and the pref leg from one 16 um finger in one row |
+| search_gate | 1,710 | 4,000 | five gate cells in rows, the header beside the flops |
+| enable_buffer | 198 | 4,000 | two rows |
+
+The areas are the blocks' bounding boxes (CELL.area_um2 of each block's own
+configuration). The top, which places these blocks and the hardened trim_search, is not
+drawn yet.
 
 ## Layout of the repository
 
