@@ -32,7 +32,7 @@ SETTLED_V = 2e-3
 
 
 def write_decks(folder, header, netlist):
-    # KLU slows the forced core tenfold with gmin stepping at every point, so only the whole circuit uses it
+    # KLU slows the forced core tenfold with gmin stepping at every point, and no deck here uses it
     includes = [f'.include "{header}"', f'.include "{procedure.dc_netlist(netlist, folder)}"']
     decks = {
         "pnp": ["* Ramflat model: Q1 alone at a PTAT current", f'.include "{header}"',

@@ -72,8 +72,10 @@ def write_deck(folder, header, netlist, overrides=()):
     deck = Path(folder) / "trim.sp"
     deck.write_text("\n".join([
         "* Ramflat production trim",
-        "* KLU and longer iteration limits for the 80 operating points of a run",
-        ".options klu itl1=300 itl2=300",
+        "* Longer iteration limits for the operating points of a run. KLU is left out, because on",
+        "* the extracted blocks its factorisation stopped 6 of 90 temperature sweeps with a singular",
+        "* matrix at a Q2 emitter, and the default solver finishes those same decks.",
+        ".options itl1=300 itl2=300",
         f'.include "{header}"',
         *overrides,
         f'.include "{netlist}"',
