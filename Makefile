@@ -18,7 +18,7 @@ unit:
 # circuit takes WHOLE_JOBS ngspice processes and the blocks share the rest, one each,
 # so no more than NGSPICE_LIMIT run at once; the two search blocks, the slowest, go first.
 NGSPICE_LIMIT ?= 8
-WHOLE_JOBS ?= 5
+WHOLE_JOBS ?= 6
 WHOLE := signoff/ramflat.toml
 SEARCH_CONFIGS := $(filter signoff/trim_comparator.toml signoff/search_gate.toml,$(CONFIGS))
 BLOCK_CONFIGS := $(SEARCH_CONFIGS) $(filter-out $(WHOLE) $(SEARCH_CONFIGS),$(CONFIGS))

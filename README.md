@@ -189,7 +189,7 @@ bench of `signoff/ramflat.toml` and of each drawn block's configuration at the
 specification's corners and judges each figure against the locked rows in
 `signoff/*.limits.toml`, copies of the lock made with
 `rsync -rl --exclude pending ../shared/lock/ .` and never edited. `make signoff`
-runs the whole circuit on five ngspice processes and the block configurations
+runs the whole circuit on six ngspice processes and the block configurations
 beside it, one process each and the two search blocks first, so that no more
 than eight run at once. Every configuration runs, the logs are printed, and the
 target fails at the end if any configuration failed.
