@@ -9,11 +9,11 @@ stays within a few ppm/C from -40 to 125 C. A 6-bit ladder trims VREF in 1.5 mV
 steps, a power-good flag tells the system when VREF is up, and a built-in search
 finds the trim code against a tester reference with no ADC in the loop.
 
-Every figure below is labelled with where it comes from: *schematic* is the whole
-circuit in ngspice with the kit's continuous models, with bgr_core extracted from
-its layout (capacitance only) and the other blocks as drawn schematics;
-*extracted* is a figure that signoff labels on the extracted core alone; *model*
-is the real-number model. Each table names its run.
+Every figure below is labelled with where it comes from: *extracted* is the whole
+circuit in ngspice with the kit's continuous models and every block extracted from
+its layout (capacitance only), with estimated wire loads between the blocks;
+*schematic* is a figure from a run before the blocks were drawn, with only
+bgr_core extracted; *model* is the real-number model. Each table names its run.
 
 Ports
 -----
@@ -94,8 +94,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone at commit a6713c3 (``signoff run
-signoff/ramflat.toml``), over tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+The figures come from ``.ci/run`` on a clean clone at commit 1b7eb60 (``signoff run
+signoff/ramflat.toml``), with every block extracted from its layout, over tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Minimum and maximum
 are over the three corners, and typical is tt.
 
@@ -112,121 +112,121 @@ are over the three corners, and typical is tt.
      - label
    * - VREF at code 32, untrimmed
      - 27 C at each corner
-     - 1.1865
-     - 1.2003
-     - 1.2405
+     - 1.1866
+     - 1.2004
+     - 1.2406
      - V
-     - schematic, core extracted
+     - extracted
    * - VREF after production trim, error
      - 27 C, 30 seeds a corner
      - 
-     - 0.81 (tt worst)
-     - 1.39
+     - 0.54 (tt worst)
+     - 1.51
      - mV
-     - schematic, core extracted
+     - extracted
    * - VREF after built-in search, error
      - 27 C, CLK 100 kHz
      - 
-     - 0.30
-     - 0.37
+     - 0.39
+     - 0.46
      - mV
-     - schematic, core extracted, logic in Icarus
+     - extracted, logic in Icarus
    * - untrimmed spread, mean ± 3 sigma
      - 27 C, 30 seeds
-     - -28.3
-     - -9.7 to 9.0 (tt)
-     - 37.2
+     - -29.3
+     - -10.7 to 11.0 (tt)
+     - 39.4
      - mV
-     - schematic, core extracted
+     - extracted
    * - trim step
      - 27 C
      - 1.34
      - 1.45 to 1.52
      - 1.61
      - mV
-     - schematic, core extracted
+     - extracted
    * - TC after trim, box method
      - -40 to 125 C
      - 
      - 2.6
-     - 4.3
+     - 8.6
      - ppm/C
-     - schematic, core extracted
+     - extracted
    * - TC after trim over 30 seeds
      - tt
      - 
      - 
-     - 25.6
+     - 22.4
      - ppm/C
-     - schematic, core extracted
+     - extracted
    * - PSRR at DC
      - code 32
-     - 70.8
-     - 79.6
+     - 70.9
+     - 80.7
      - 
      - dB
-     - schematic, core extracted
+     - extracted
    * - PSRR at 1 kHz
      - code 32
-     - 48.1
-     - 49.3
+     - 47.7
+     - 48.8
      - 
      - dB
-     - schematic, core extracted
+     - extracted
    * - supply current, enabled
      - tt
      - 
      - 29.6
      - 
      - uA
-     - schematic, core extracted
+     - extracted
    * - supply current added during a search
      - 27 C
      - 
-     - 4.1
-     - 4.5
+     - 4.2
+     - 4.7
      - uA
-     - schematic
+     - extracted
    * - supply current, EN low
      - TRIM 0 and 63, SEARCH low and high
      - 
-     - 0.30
-     - 10.8
+     - 0.38
+     - 6.6
      - nA
-     - schematic, core extracted
+     - extracted
    * - loop phase margin
      - 10 pF load
-     - 63.6
-     - 63.8
+     - 63.5
+     - 63.5
      - 
      - deg
-     - schematic, core extracted
+     - extracted
    * - start-up settling to 1 %
      - 10 us VDD ramp
      - 
-     - 11.1
-     - 13.2
+     - 11.3
+     - 13.3
      - us
-     - schematic, core extracted
+     - extracted
    * - largest VREF error while PGOOD is high
      - 10 us to 1 ms ramps
      - 
      - 
-     - 11.5
+     - 10.6
      - %
-     - schematic, core extracted
+     - extracted
    * - noise, 0.1 to 10 Hz
      - from .noise
      - 39.6
      - 43.0
      - 47.5
      - uV rms
-     - schematic, core extracted
+     - extracted
    * - model against the transistors
      - -40 to 125 C, codes 0, 32, 63
      - 
      - 0.25
-     - 0.31
+     - 0.30
      - mV
      - model
 

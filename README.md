@@ -40,34 +40,35 @@ to 1.98 V and VREF drives a 10 pF load.
 
 ## Results
 
-The whole-circuit figures come from `.ci/run` on a clean clone at commit a6713c3
-(`signoff run signoff/ramflat.toml`). In that run bgr_core is extracted from its layout (capacitance only, made by
-`make layout`) and the other blocks are their SPICE schematics, with the kit's continuous
-models in ngspice. signoff labels these rows "on the schematic" because the other blocks
-are not drawn. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
-capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Mismatch rows use 30 fixed seeds.
+The whole-circuit figures come from `.ci/run` on a clean clone at commit 1b7eb60
+(`signoff run signoff/ramflat.toml`). In that run every leaf block is extracted from its
+layout (capacitance only, made by `make layout`), and estimated wire loads stand only for
+the wiring between blocks, with the kit's continuous models in ngspice. signoff labels
+these rows "configured": every netlist it simulates is the block's extraction. Corners are
+tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.98 V, 125 C, low). Mismatch rows use 30 fixed seeds.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| function_typical, VREF at code 32 | 1.152 to 1.248 V | 1.2003 V | | met |
-| function_corners | 1.152 to 1.248 V | 1.2003 V | 1.2405 V (ff_hot) | met |
+| function_typical, VREF at code 32 | 1.152 to 1.248 V | 1.2004 V | | met |
+| function_corners | 1.152 to 1.248 V | 1.2004 V | 1.2406 V (ff_hot) | met |
 | pgood_on | at least 0.9 VDD | 1.00 VDD | 1.00 VDD | met |
-| pgood_off | within ±0.1 VDD | -3.6e-7 VDD | -3.6e-7 VDD (tt) | met |
-| untrimmed_spread, mean ± 3 sigma | within ±48 mV | -9.7 to 9.0 mV | -28.3 to 37.2 mV (ss_cold, ff_hot) | met |
-| trimmed_error | at most 2 mV | 0.81 mV | 1.39 mV (ff_hot) | met |
+| pgood_off | within ±0.1 VDD | 0.0 VDD | 6.3e-8 VDD (ff_hot) | met |
+| untrimmed_spread, mean ± 3 sigma | within ±48 mV | -10.7 to 11.0 mV | -29.3 to 39.4 mV (ss_cold, ff_hot) | met |
+| trimmed_error | at most 2 mV | 0.54 mV | 1.51 mV (ff_hot) | met |
 | trim_monotonic, smallest step | above 0 mV | 1.45 mV | 1.34 mV (ss_cold) | met |
 | tc_typical | at most 12 ppm/C | 2.6 ppm/C | | met |
-| tc_corners | at most 25 ppm/C | 2.6 ppm/C | 4.3 ppm/C (ss_cold) | met |
-| tc_mismatch (stretch) | at most 30 ppm/C | 25.6 ppm/C | | met |
-| psrr_dc | at least 45 dB | 79.6 dB | 70.8 dB (ff_hot) | met |
-| psrr_1khz | at least 45 dB | 49.3 dB | 48.1 dB (ss_cold) | met |
+| tc_corners | at most 25 ppm/C | 2.6 ppm/C | 8.6 ppm/C (ss_cold) | met |
+| tc_mismatch (stretch) | at most 30 ppm/C | 22.4 ppm/C | | met |
+| psrr_dc | at least 45 dB | 80.7 dB | 70.9 dB (ff_hot) | met |
+| psrr_1khz | at least 45 dB | 48.8 dB | 47.7 dB (ss_cold) | met |
 | supply_current | at most 40 uA | 29.6 uA | | met |
-| disabled_current, SEARCH low and high | at most 100 nA | 0.30 nA | 10.8 nA (ff_hot) | met |
-| phase_margin | at least 55 deg | 63.8 deg | 63.6 deg (ff_hot) | met |
-| startup_settle, 10 us ramp | at most 20 us | 11.1 us | 13.2 us (ss_cold) | met |
-| startup_no_stall, 10 us to 1 ms ramps | at most 1 % | 0.0001 % | 0.0003 % (ss_cold) | met |
-| model_agreement (model against schematic) | at most 1 mV | 0.25 mV | 0.31 mV (ff_hot) | met |
-| search_trimmed_error, 27 C | at most 2 mV | 0.30 mV | 0.37 mV (ss_cold) | met |
+| disabled_current, SEARCH low and high | at most 100 nA | 0.38 nA | 6.6 nA (ff_hot) | met |
+| phase_margin | at least 55 deg | 63.5 deg | 63.5 deg (tt) | met |
+| startup_settle, 10 us ramp | at most 20 us | 11.3 us | 13.3 us (ss_cold) | met |
+| startup_no_stall, 10 us to 1 ms ramps | at most 1 % | 0.0002 % | 0.0003 % (ss_cold) | met |
+| model_agreement (model against transistors) | at most 1 mV | 0.25 mV | 0.30 mV (ff_hot) | met |
+| search_trimmed_error, 27 C | at most 2 mV | 0.39 mV | 0.46 mV (ss_cold) | met |
 | logic_bench, failures (Icarus) | 0 | 0 | | met |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 | | met |
 | flow_routed, violations (OpenROAD) | 0 | 0 | | met |
@@ -75,27 +76,38 @@ capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Mismatch rows use 30 fixed
 | flow_hold_slow, flow_hold_fast | at least 0 ns | | 0.26 ns (fast) | met |
 | noise_0p1_10hz (stretch) | at most 25 uVrms | 43.0 uVrms | 47.5 uVrms (ff_hot) | missed, pending |
 
-The drawn core has its own sign-off, `signoff run signoff/bgr_core.toml` in the same CI
-run: SIGNOFF PASS, with no DRC error in KLayout or Magic, an LVS match in netgen, and
-core_function (VREF at code 32, whole circuit with the core extracted) at 1.2003, 1.1865
-and 1.2405 V at tt, ss_cold and ff_hot, labelled extracted (layout) by signoff. The core is 14,224 um2 (bgr_core.area_um2),
-against 30,000 um2 in the area budget.
+Each drawn block has its own sign-off in the same CI run (`signoff run
+signoff/BLOCK.toml`), with that block extracted and the others as schematics. Every one
+reads SIGNOFF PASS, with no DRC error in KLayout or Magic, an LVS match in netgen and its
+area inside its budget. Its one row, worst of tt, ss_cold and ff_hot, labelled extracted:
+
+| block | row | limit | worst |
+|---|---|---|---|
+| bgr_core | VREF at code 32 | 1.152 to 1.248 V | 1.1865 to 1.2405 V |
+| trim_ladder | smallest trim step | above 0 mV | 1.34 mV (ss_cold) |
+| error_amp | phase margin | at least 55 deg | 64.7 deg (ff_hot) |
+| bias_mirror | PSRR at 1 kHz | at least 45 dB | 48.0 dB (ss_cold) |
+| startup | no stall, 10 us and 1 ms ramps | at most 1 % | 0.00025 % (ss_cold) |
+| pgood | lower PGOOD level | at least 0.9 VDD | 1.00 VDD |
+| enable_buffer | supply current with EN low | at most 100 nA | 10.8 nA (ff_hot) |
+| trim_comparator | error after the built-in search, 27 C | at most 2 mV | 0.36 mV (ss_cold) |
+| search_gate | error after the built-in search, 27 C | at most 2 mV | 0.36 mV (ss_cold) |
 
 The project's own rows come from the readings of the plan (doc/design_review.rst), from
 the same run.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| sheet_skew_untrimmed (tt only) | within ±48 mV | +90.6 and -65.2 mV | | out of reach, pending |
-| sheet_skew_trimmed (tt only) | at most 2 mV | 27.0 and 30.1 mV | | out of reach, pending |
-| sheet_skew_tc (tt only) | at most 25 ppm/C | 85.5 and 110.9 ppm/C | | out of reach, pending |
-| pgood_early_enable | at most 15 % | 9.1 % | 9.1 % (tt) | met |
-| pgood_early_ramp | at most 15 % | 11.5 % | 11.5 % (tt, 10 us ramp) | met |
-| pgood_early_ramp_hot, 1 ms ramp (ss_cold at 125 C only) | at most 15 % | | 0.11 % | met |
-| startup_with_offset, ±1 mV (ss_cold only) | at most 1 % | | 0.0004 % | met |
-| phase_margin_inner | at least 55 deg | 58.8 deg | 58.2 deg (ss_cold) | met |
-| search_before_enable, 27 C | at most 2 mV | 0.30 mV | 0.37 mV (ss_cold) | met |
-| search_enable_pulse, 27 C | at most 2 mV | 0.30 mV | 0.37 mV (ss_cold) | met |
+| sheet_skew_untrimmed (tt only) | within ±48 mV | +90.7 and -65.2 mV | | out of reach, pending |
+| sheet_skew_trimmed (tt only) | at most 2 mV | 27.1 and 30.0 mV | | out of reach, pending |
+| sheet_skew_tc (tt only) | at most 25 ppm/C | 85.4 and 110.9 ppm/C | | out of reach, pending |
+| pgood_early_enable | at most 15 % | 6.7 % | 6.7 % (tt) | met |
+| pgood_early_ramp | at most 15 % | 10.6 % | 10.6 % (ff_hot, 10 us ramp) | met |
+| pgood_early_ramp_hot, 1 ms ramp (ss_cold at 125 C only) | at most 15 % | | 0.13 % | met |
+| startup_with_offset, ±1 mV (ss_cold only) | at most 1 % | | 0.0003 % | met |
+| phase_margin_inner | at least 55 deg | 60.7 deg | 60.0 deg (ss_cold) | met |
+| search_before_enable, 27 C | at most 2 mV | 0.39 mV | 0.46 mV (ss_cold) | met |
+| search_enable_pulse, 27 C | at most 2 mV | 0.39 mV | 0.46 mV (ss_cold) | met |
 
 Four planted faults are run by signoff on a copy, and each is caught: the start-up
 pull-down removed (startup_no_stall), two selects of trim tree A swapped, which moves the
