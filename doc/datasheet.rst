@@ -337,10 +337,10 @@ Such a part trims to within 27 to 30 mV and keeps 85 to 111 ppm/C. Three resisto
 choices were tried and none meets the sheet-skew rows, because a single trim
 reading at 27 C cannot tell a sheet-ratio error from a V_BE error.
 
-The 0.1 to 10 Hz noise is 43 uV rms at tt and 47.5 at ff_hot (schematic, from
-.noise) against a stretch goal of 25 uV rms. It comes from the flicker noise of
-the amplifier's input pair and loads. The kit's resistors carry no 1/f term, and
-ngspice has no noise in transient, so the figure is an estimate.
+The 0.1 to 10 Hz noise is 43 uV rms at tt and 47.5 at ff_hot (extracted, from
+.noise) against a stretch goal of 25 uV rms. Its breakdown by device group is not
+given here yet. The kit's resistors carry no 1/f term, and ngspice has no noise in
+transient, so the figure is an estimate.
 
 At the sf crossing (1.62 V, both temperature ends) the TC after trim is
 13.8 ppm/C, inside the 25 ppm/C for every corner but above the 12 ppm/C that
