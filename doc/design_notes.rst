@@ -263,10 +263,11 @@ height, which gives 5,985 um2.
 **CI no longer fits 30 minutes.** With every block extracted, the whole circuit
 took 3,389 s on five ngspice processes (.ci/run at commit 3786c42), beside the
 nine block configurations on three, which were done after about 17 minutes.
-The trim runs, the search runs and the start-up runs on 1 ms ramps are most of
-it, and the faults rerun their rows one after the other at the end. The trim
-deck lost KLU, which made its runs about a third slower. Cutting the time
-further is still open.
+The start-up bench's step limit now follows the ramp and the whole circuit has
+six processes, and .ci/run at commit 1b7eb60 took 2,067 s, 2,039 s of it the
+whole circuit. The trim runs, the search runs and the faults, which rerun their
+rows at the end, are most of it, and the trim deck lost KLU, which made its runs
+about a third slower. The remaining 4.5 minutes over the budget are still open.
 
 **The sheet-skew fit had not followed the top.** doc/sheet_skew/fit.py listed
 the cells of the top from before the search blocks, so ngspice refused its

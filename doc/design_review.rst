@@ -312,9 +312,9 @@ floor) belong to the top and to the noise work and are not covered here.
        process each and the two search blocks first, under one limit of eight
        processes. The trim and model benches drop the extracted capacitors
        from their DC decks, which halves the code sweep.
-     - timed ``.ci/run`` on a clean clone at commit 1b7eb60: the whole
-       circuit alone took 3,389 s at commit 3786c42 on five processes, so the
-       30 minutes are not met yet (see the design notes)
+     - timed ``.ci/run`` on a clean clone at commit 1b7eb60: 2,067 s, of
+       which 2,039 s for the whole circuit, so the 30 minutes are not met yet
+       (design notes)
    * - DR26
      - trim_comparator could not fit 4,000 um2. The pair alone is 2,016 um2
        of gate.
