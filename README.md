@@ -181,7 +181,7 @@ and the first is kept as the row pgood_early_ramp_hot.
 ## Using it
 
 ```
-make sim     # the whole circuit at typical, core extracted: prints VREF and PGOOD
+make sim     # the whole circuit at typical, every block extracted: prints VREF and PGOOD
 make test    # unit tests, then signoff run on each configuration
 ```
 
