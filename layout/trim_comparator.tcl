@@ -89,9 +89,10 @@ proc load {name device x y parts from to} {
 }
 
 # A res_xhigh_po load drawn by the generator as one snake of fingers at the 0.83 um pitch,
-# turned so that its first end is on top. Its ends are li only, so each gets an mcon. Its body resistance depends on the voltage across
-# it, and series units left zero-current nodes between them on which ngspice's DC sweeps
-# stopped with a singular matrix while the comparator was off. The snake is flattened
+# turned so that its first end is on top. Its ends are li only, so each gets an mcon.
+# Its body resistance depends on the voltage across it, and series units left
+# zero-current nodes between them on which ngspice's DC sweeps stopped with a singular
+# matrix while the comparator was off. The snake is flattened
 # into the block, so that the markers of the two loads merge into one instead of
 # leaving a sliver between two cells.
 proc snake_load {name device x y fingers length from to} {

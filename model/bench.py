@@ -33,7 +33,8 @@ SETTLED_V = 2e-3
 
 def write_decks(folder, header, netlist):
     # KLU slows the forced core tenfold with gmin stepping at every point, and no deck here uses it
-    includes = [f'.include "{header}"', f'.include "{procedure.dc_netlist(netlist, folder)}"']
+    netlist = procedure.dc_netlist(netlist, folder)
+    includes = [f'.include "{header}"', f'.include "{netlist}"']
     decks = {
         "pnp": ["* Ramflat model: Q1 alone at a PTAT current", f'.include "{header}"',
                 "xq 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40",

@@ -68,7 +68,7 @@ def dc_netlist(netlist, folder):
 
 
 def write_deck(folder, header, netlist, overrides=()):
-    netlist = dc_netlist(netlist, folder)
+    """The trim deck; netlist is the cells' DC netlist from dc_netlist."""
     deck = Path(folder) / "trim.sp"
     deck.write_text("\n".join([
         "* Ramflat production trim",
@@ -124,6 +124,12 @@ def trim(session, law, curves=None, code_sweep=True):
     if code_sweep:
         by_code = sweep(session, "vcode", 0, arithmetic.CODES - 1, 1, "VREF against code")
         steps = arithmetic.steps_mv(by_code)
+        figures.update(
+            min_step_mv=min(steps),
+            max_step_mv=max(steps),
+            range_low_mv=(by_code[0] - by_code[arithmetic.MIDDLE]) * 1e3,
+            range_high_mv=(by_code[-1] - by_code[arithmetic.MIDDLE]) * 1e3,
+        )
         if curves is not None:
             curves["by_code"] = by_code
 
@@ -134,13 +140,6 @@ def trim(session, law, curves=None, code_sweep=True):
         curves.update(temperatures=temperatures, by_temperature=by_temperature)
 
     figures["tc_ppm"] = arithmetic.box_tc_ppm(temperatures, by_temperature, trimmed)
-    if code_sweep:
-        figures.update(
-            min_step_mv=min(steps),
-            max_step_mv=max(steps),
-            range_low_mv=(by_code[0] - by_code[arithmetic.MIDDLE]) * 1e3,
-            range_high_mv=(by_code[-1] - by_code[arithmetic.MIDDLE]) * 1e3,
-        )
     return figures
 
 
@@ -167,7 +166,7 @@ def main():
         overrides = skew_overrides(args.sheet_skew)
     except ValueError as error:
         parser.error(str(error))
-    deck = write_deck(args.folder, args.header, args.netlist, overrides)
+    deck = write_deck(args.folder, args.header, dc_netlist(args.netlist, args.folder), overrides)
     log = open(Path(args.folder) / "trim_ngspice.log", "w")
     try:
         session = Session(echo=lambda line: print(line, file=log))
