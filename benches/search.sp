@@ -9,6 +9,10 @@
 .csparam search_time={10u + 70u * (1 - search_first)}
 .csparam search_first={search_first}
 .csparam en_pulse={en_pulse}
+* The run ends 35 us after the latest DONE of its case at any corner (search_us of .ci/run at
+* 1b7eb60: 95 us after SEARCH at 80 us, 105 us after SEARCH at 10 us, 155 to 165 us with the
+* pulse), so the last 10 us read a settled VREF and a held code: 210, 150 and 280 us.
+.csparam stop_time={210u - 60u * search_first + 70u * en_pulse}
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 vref pgood search clk refin code0 code1 code2 code3 code4 code5 done ramflat
 .include loads.spice
@@ -31,17 +35,21 @@ vclk clk_drive 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 vrefin refin_drive 0 dc 1.2
 
 * A 200 ns step limit gave the same codes, errors and currents as 50 ns at tt, in two thirds of the time.
-.tran 20n 300u 0 200n
+* KLU: run by hand with the extracted blocks, the search deck at ss_cold took 58 s against
+* 96 s (7 s of factoring against 26 s) and the function deck at ff_hot 56 s against 92 s,
+* each with the same figures. The trim and noise decks keep the default solver.
+.options klu
 .save v(vdd) i(vdd) v(vref) v(pgood) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
 set num_threads=1
-run
+tran 20n $&stop_time 0 200n
 let threshold = 0.5 * supply_level
 
 * the result, read over the last 10 us
-meas tran vref_v avg v(vref) from=290u to=300u
-meas tran done_end_v min v(done) from=290u to=300u
+let read_from = stop_time - 10u
+meas tran vref_v avg v(vref) from=$&read_from to=$&stop_time
+meas tran done_end_v min v(done) from=$&read_from to=$&stop_time
 let code_found = 0
 let weight = 1
 foreach pin code0 code1 code2 code3 code4 code5
@@ -63,7 +71,7 @@ if done_end_v gt threshold
   let trimmed_error_mv = abs(vref_v - 1.2) * 1e3
 else
   let trimmed_error_mv = 1000
-  let search_us = 300
+  let search_us = stop_time * 1e6
 end
 echo "search_us = $&search_us"
 echo "trimmed_error_mv = $&trimmed_error_mv"

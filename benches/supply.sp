@@ -13,6 +13,10 @@ vtrim3 trim3_drive 0 dc 0
 vtrim4 trim4_drive 0 dc 0
 vtrim5 trim5_drive 0 pwl(0 0 10u {vdd})
 
+* KLU: run by hand with the extracted blocks, the search deck at ss_cold took 58 s against
+* 96 s (7 s of factoring against 26 s) and the function deck at ff_hot 56 s against 92 s,
+* each with the same figures. The trim and noise decks keep the default solver.
+.options klu
 .tran 20n 200u 0 100n
 .save v(vref) i(vdd)
 
