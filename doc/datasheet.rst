@@ -94,7 +94,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone at commit 1b7eb60 (``signoff run
+The figures come from ``.ci/run`` on a clean clone at commit 19937c1 (``signoff run
 signoff/ramflat.toml``), with every block extracted from its layout, over tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Minimum and maximum
 are over the three corners, and typical is tt.

@@ -267,7 +267,42 @@ The start-up bench's step limit now follows the ramp and the whole circuit has
 six processes, and .ci/run at commit 1b7eb60 took 2,067 s, 2,039 s of it the
 whole circuit. The trim runs, the search runs and the faults, which rerun their
 rows at the end, are most of it, and the trim deck lost KLU, which made its runs
-about a third slower. The remaining 4.5 minutes over the budget are still open.
+about a third slower. The remaining 4.5 minutes over the budget were still open.
+A timed run of signoff/ramflat.toml alone on six processes (1,537 s: 1,212 s of
+rows, 315 s of faults) gave each run's time from its folder: the search runs
+took 1,903 s of process time, the trim runs 2,841 s, the start-up runs 998 s and
+the function runs 383 s, and the three faults each had two processes, so the
+start-up fault's nine runs took 289 s at the end. Parallel runs gain little
+here: one temperature sweep took 10.5 s alone, 13.2 s each with six at once and
+16.2 s each with eight. So the fix is less work. The transient decks (function,
+supply, start-up, search) run on KLU, which factors the extracted blocks' wide
+matrix in about a quarter of the time: by hand, the search deck at ss_cold took
+58 s against 96 s and the function deck at ff_hot 56 s against 92 s, and
+through signoff sim the start-up runs at ss_cold and ff_hot and the search runs
+at ff_hot gave the same figures to six digits, the disabled current within
+0.4 pA. The search bench now ends 35 us after the latest DONE of its case
+instead of at 300 us. The trim deck keeps the default solver, because under KLU
+its temperature sweep stopped on 6 of 90 seeds with a singular matrix at a Q2
+emitter. .ci/run at commit 19937c1 took 1,187 s on a clean clone, 1,168 s of it
+the whole circuit (992 s of rows, 176 s of faults). Every figure of the
+README's tables reads as at 1b7eb60 to the digits shown, except PGOOD with EN
+low at tt: -1.0e-7 of VDD instead of 6.4e-9.
+
+**The DC decks spend about 300 Newton iterations on every point.** A
+temperature or code sweep of the whole circuit converges on each point only
+after 200 to 300 iterations, and several temperatures need gmin stepping, so a
+mismatch trim run (two operating points and a 16-point temperature sweep)
+takes 10 to 27 s and a code sweep about 300 iterations a code. Steps of 0.1 C
+need as many iterations as steps of 11 C, and the transient of the same netlist
+takes 2.3 iterations a step, so it is no step-size or floating-node effect:
+rshunt of 1e12 to 1e7 ohm, vntol, abstol, pivrel and bypass changed nothing.
+Removing blocks from a copy of the deck one at a time narrowed it to the
+start-up cell's pgate pull-down: with that one nfet out, a 0.1 C sweep point
+takes about 40 iterations and the code sweep 2,596 iterations instead of
+20,090; with its drain on a fixed source instead of pgate, about 40 too. The
+device itself is smooth (0.1 nA, its current and conductance have no kink over
+1.0 to 1.3 V on pgate). The circuit is unchanged, and the cause within the loop
+at pgate is still open.
 
 **The sheet-skew fit had not followed the top.** doc/sheet_skew/fit.py listed
 the cells of the top from before the search blocks, so ngspice refused its

@@ -312,9 +312,10 @@ floor) belong to the top and to the noise work and are not covered here.
        process each and the two search blocks first, under one limit of eight
        processes. The trim and model benches drop the extracted capacitors
        from their DC decks, which halves the code sweep.
-     - timed ``.ci/run`` on a clean clone at commit 1b7eb60: 2,067 s, of
-       which 2,039 s for the whole circuit, so the 30 minutes are not met yet
-       (design notes)
+     - timed ``.ci/run`` on a clean clone: 2,067 s at commit 1b7eb60 (2,039 s
+       the whole circuit), then 1,187 s at commit 19937c1 (1,168 s the whole
+       circuit), with the transient decks on KLU and the search bench ending
+       after its last DONE (design notes)
    * - DR26
      - trim_comparator could not fit 4,000 um2. The pair alone is 2,016 um2
        of gate.

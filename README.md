@@ -40,7 +40,7 @@ to 1.98 V and VREF drives a 10 pF load.
 
 ## Results
 
-The whole-circuit figures come from `.ci/run` on a clean clone at commit 1b7eb60
+The whole-circuit figures come from `.ci/run` on a clean clone at commit 19937c1
 (`signoff run signoff/ramflat.toml`). In that run every leaf block is extracted from its
 layout (capacitance only, made by `make layout`), and estimated wire loads stand only for
 the wiring between blocks, with the kit's continuous models in ngspice. signoff labels
@@ -53,7 +53,7 @@ tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) an
 | function_typical, VREF at code 32 | 1.152 to 1.248 V | 1.2004 V | | met |
 | function_corners | 1.152 to 1.248 V | 1.2004 V | 1.2406 V (ff_hot) | met |
 | pgood_on | at least 0.9 VDD | 1.00 VDD | 1.00 VDD | met |
-| pgood_off | within ±0.1 VDD | 0.0 VDD | 6.3e-8 VDD (ff_hot) | met |
+| pgood_off | within ±0.1 VDD | -1.0e-7 VDD | -1.0e-7 VDD (tt) | met |
 | untrimmed_spread, mean ± 3 sigma | within ±48 mV | -10.7 to 11.0 mV | -29.3 to 39.4 mV (ss_cold, ff_hot) | met |
 | trimmed_error | at most 2 mV | 0.54 mV | 1.51 mV (ff_hot) | met |
 | trim_monotonic, smallest step | above 0 mV | 1.45 mV | 1.34 mV (ss_cold) | met |
@@ -204,7 +204,8 @@ specification's corners and judges each figure against the locked rows in
 runs the whole circuit on six ngspice processes and the block configurations
 beside it, one process each and the two search blocks first, so that no more
 than eight run at once. Every configuration runs, the logs are printed, and the
-target fails at the end if any configuration failed.
+target fails at the end if any configuration failed. `.ci/run` at commit 19937c1
+took 1,187 s on a clean clone, 1,168 s of it the whole circuit.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints.
 
