@@ -286,7 +286,11 @@ its temperature sweep stopped on 6 of 90 seeds with a singular matrix at a Q2
 emitter. .ci/run at commit 19937c1 took 1,187 s on a clean clone, 1,168 s of it
 the whole circuit (992 s of rows, 176 s of faults). Every figure of the
 README's tables reads as at 1b7eb60 to the digits shown, except PGOOD with EN
-low at tt: -1.0e-7 of VDD instead of 6.4e-9.
+low at tt: -1.0e-7 of VDD instead of 6.4e-9. A second clean-clone run at
+commit c52d66c, whose circuits and benches are those of 19937c1, took 801 s
+(782 s the whole circuit: 616 s of rows, 165 s of faults) with the same
+figures to the digits shown; the cause of the spread between the two runs was
+not measured.
 
 **The DC decks spend about 300 Newton iterations on every point.** A
 temperature or code sweep of the whole circuit converges on each point only

@@ -315,7 +315,8 @@ floor) belong to the top and to the noise work and are not covered here.
      - timed ``.ci/run`` on a clean clone: 2,067 s at commit 1b7eb60 (2,039 s
        the whole circuit), then 1,187 s at commit 19937c1 (1,168 s the whole
        circuit), with the transient decks on KLU and the search bench ending
-       after its last DONE (design notes)
+       after its last DONE (design notes), and 801 s at commit c52d66c (782 s
+       the whole circuit) with the same circuits and benches
    * - DR26
      - trim_comparator could not fit 4,000 um2. The pair alone is 2,016 um2
        of gate.

@@ -204,8 +204,9 @@ specification's corners and judges each figure against the locked rows in
 runs the whole circuit on six ngspice processes and the block configurations
 beside it, one process each and the two search blocks first, so that no more
 than eight run at once. Every configuration runs, the logs are printed, and the
-target fails at the end if any configuration failed. `.ci/run` at commit 19937c1
-took 1,187 s on a clean clone, 1,168 s of it the whole circuit.
+target fails at the end if any configuration failed. `.ci/run` on a clean clone
+took 1,187 s at commit 19937c1 (1,168 s of it the whole circuit) and 801 s at
+commit c52d66c (782 s), with the same circuits and benches.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints.
 
