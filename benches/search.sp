@@ -34,7 +34,6 @@ vtrim5 trim5_drive 0 dc 0
 vclk clk_drive 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 vrefin refin_drive 0 dc 1.2
 
-* A 200 ns step limit gave the same codes, errors and currents as 50 ns at tt, in two thirds of the time.
 * KLU: run by hand with the extracted blocks, the search deck at ss_cold took 58 s against
 * 96 s (7 s of factoring against 26 s) and the function deck at ff_hot 56 s against 92 s,
 * each with the same figures. The trim and noise decks keep the default solver.
@@ -43,6 +42,7 @@ vrefin refin_drive 0 dc 1.2
 
 .control
 set num_threads=1
+* A 200 ns step limit gave the same codes, errors and currents as 50 ns at tt, in two thirds of the time.
 tran 20n $&stop_time 0 200n
 let threshold = 0.5 * supply_level
 
