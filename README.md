@@ -13,6 +13,10 @@ hardened by the stock OpenROAD flow, and an always-powered gate that sequences i
 real-number SystemVerilog model gives VREF from temperature, VDD and code. VDD is 1.62
 to 1.98 V and VREF drives a 10 pF load.
 
+Every block is drawn and extracted; the top that joins them is not drawn yet, so the
+macro has no GDS or LEF of its own, and its sign-off (ramflat_macro) stands in
+`signoff/pending`.
+
 ```
  VDD ─────┬──────────────┬──────────────────────┬─────────────────┐
           │         bias_mirror: M_core, bias leg, pref leg       │
