@@ -117,6 +117,14 @@ xq2_22 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_23 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_24 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
+* sense B lead
+* The loop sees tap B minus tap A, and the pair's gate capacitance makes that small
+* difference lag by about 22 degrees at the crossover of the fastest corner. 0.5 pF from
+* VREF to sense_b puts a zero near that pole, so Cc can be small enough for 45 dB of supply
+* rejection at 1 kHz with slow transistors at 125 C. The plate sits on sense_b, the metal3
+* bottom plate on VREF, so sense_b takes no bottom-plate parasitic.
+xlead sense_b vref sky130_fd_pr__cap_mim_m3_1 w=13.5 l=19
+
 * input pair
 * four 25/10 fingers a side (1000 um2 for a 0.2 mV offset sigma, weak inversion at 2 uA), ABBA order between two dummies
 xdum1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58

@@ -346,4 +346,36 @@ foreach net {ea e2} x [list $q1_x $bus_right] y [list $q1_y $bus_top] {
     hwire m2 [lindex $track_x($net) 0] $x $track 0.34
 }
 
+# sense B lead: a MIM in the free corner right of the resistor row. Its bottom plate
+# reaches vref through the generator's metal4 strip and a metal3 run along the top
+# edge; its top plate drops through a via stack under the plate to a metal3 run in
+# the channel, above the Q1 riser, and down to the B gate track. Both runs keep
+# 1.34 um clear of the plate (capm.11), and metal4 stays on the MIM.
+set lead_w 13.5
+set lead_l 19
+set lead_x [expr {[column leg [expr {$count(leg) - 1}]] + 1.9}]
+set lead_top [expr {$channel_edge(top) - 2.0}]
+lassign [place sky130_fd_pr__cap_mim_m3_1 lead $lead_x [expr {$lead_top - ($lead_l + 0.4) / 2.0}] \
+    w $lead_w l $lead_l wmax $lead_w lmax $lead_l] x1 y1 x2 y2
+
+set vref_x [column rg 1]
+set vref_y [expr {$channel_edge(top) - 0.35}]
+set strip_x [expr {$x2 - 0.26}]
+via1 $vref_x $vref_y
+via2 $vref_x $vref_y
+hwire m3 $vref_x $strip_x $vref_y 0.5
+via3 $strip_x $vref_y
+vwire m4 $strip_x [expr {$y2 - 1.0}] $vref_y 0.48
+
+set drop_x [expr {$x1 + 1.5}]
+set drop_y [expr {$y1 - 1.8}]
+set run_y [expr {$track_y(bottom,[track_number ea]) + 1.4}]
+set stack_x [expr {[lindex $gate_xs(B) end] - 1.0}]
+vwire m4 $drop_x [expr {$y1 + 1.0}] $drop_y 0.6
+via3 $drop_x $drop_y
+vwire m3 $drop_x $drop_y $run_y 0.5
+hwire m3 $stack_x $drop_x $run_y 0.5
+vwire m3 $stack_x $run_y $gate_y(B) 0.5
+via2 $stack_x $gate_y(B)
+
 finish bgr_core

@@ -99,7 +99,7 @@ foreach row {n p} start [list 0.9 [expr {$channel_top - 0.9}]] sign {1 -1} {
 
 # Rz: series units in line, joined at alternate ends so that both ends face the channel
 set rz_units 12
-set rz_l 14.6
+set rz_l 12.4
 set rz_height [expr {$rz_l + 5.82}]
 lassign [place sky130_fd_pr__res_high_po_1p41 rz $row_x [expr {-$rz_height / 2.0}] \
     w 1.41 l $rz_l nx $rz_units m 1] x1 y1 x2 y2
@@ -136,9 +136,10 @@ rect m1 [expr {$rz_right - 0.4}] [expr {min($rz_rail, $tail_rail) - 0.15}] \
     [expr {$tail_left + 0.4}] [expr {max($rz_rail, $tail_rail) + 0.15}]
 pin vss m1 [expr {$row_x + 1.0}] $rz_rail
 
-# Cc lies over the tail row and the channel, 33.4 um from the tail row's bottom; the
-# load pair starts above it so that no plate covers part of the pair
-set cc_height 33.4
+# Cc lies over the tail row and the channel, and the load pair starts above its plate
+# so that no plate covers part of the pair
+set cc_side 28.6
+set cc_height [expr {$cc_side + 0.4}]
 set load_bottom [expr {max($channel_top, $tail_bottom + $cc_height + 0.5)}]
 
 # load pair: units of one finger in ABBA ABBA order, the second half mirrored,
@@ -172,8 +173,8 @@ set right_edge $x2
 
 # Cc over the tail row, its right edge on the block's. The top plate reaches the comp
 # track through a via stack left of the metal3 plate, 1.34 um clear of it (capm.11).
-lassign [place sky130_fd_pr__cap_mim_m3_1 cc [expr {$right_edge - 34.86}] \
-    [expr {$tail_bottom + $cc_height / 2.0}] w 33 l 33 wmax 33 lmax 33] x1 y1 x2 y2
+lassign [place sky130_fd_pr__cap_mim_m3_1 cc [expr {$right_edge - $cc_side - 1.86}] \
+    [expr {$tail_bottom + $cc_height / 2.0}] w $cc_side l $cc_side wmax $cc_side lmax $cc_side] x1 y1 x2 y2
 set stack_x [expr {$x1 - 1.8}]
 set stack_y $track_y(n,comp)
 hwire m4 $stack_x [expr {$x1 + 1.5}] $stack_y 0.6
