@@ -300,9 +300,9 @@ schematic in LVS (netgen) in its own configuration (``signoff run
 signoff/BLOCK.toml``). The core holds the 5 by 5 pnp_05v5 array in common
 centroid with Q1 at its centre, the R_A and R_B legs in ABBA order with dummies,
 R1, R_g and R_h in line with them, and the amplifier's input pair ABBA between
-dummies. The drawn blocks take 49,419 um2 together; the table in the README
-gives each block's area against its budget. The top that places them is not
-drawn yet.
+dummies, with a MIM from VREF to sense_b in a free corner. The drawn blocks take
+49,130 um2 together; the table in the README gives each block's area against its
+budget. The top that places them is not drawn yet.
 
 .. image:: plots/layout_blocks.png
    :width: 600

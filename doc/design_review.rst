@@ -365,3 +365,7 @@ Faults found in design
        missed by 3.66 mV at ff_hot.
      - The step law scales with the error of the code-32 reading.
      - ``trimmed_error`` at three corners
+   * - PSRR at 1 kHz read 44.97 dB at ss, passives high, 125 C, code 63:
+       the loop crossed at 141 kHz.
+     - Cc 1.65 pF, made stable by 0.5 pF from VREF to sense_b.
+     - ``psrr_1khz_slow_hot``, 30 samples

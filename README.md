@@ -240,9 +240,9 @@ its top cell.
 
 | block | area (um2) | budget (um2) | matching |
 |---|---|---|---|
-| bgr_core | 14,224 | 30,000 | pnp array in common centroid with Q1 in the centre and a guard ring; R_A and R_B in ABBA order with dummies at both ends; input pair ABBA between dummies |
+| bgr_core | 14,224 | 30,000 | pnp array in common centroid with Q1 in the centre and a guard ring; R_A and R_B in ABBA order with dummies at both ends; input pair ABBA between dummies; the sense B lead MIM in the free corner, top plate on sense_b |
 | trim_ladder | 14,043 | 15,000 | the two graded strings as identical 64-unit rows with dummies, each gate tree under its string, in one guard ring |
-| error_amp | 5,636 | 6,000 | load pair ABBA between dummies, tail copies and the nbias diode in one row; Cc one MIM, top plate on comp; Rz in twelve units |
+| error_amp | 5,347 | 6,000 | load pair ABBA between dummies, tail copies and the nbias diode in one row; Cc one MIM, top plate on comp; Rz in twelve units |
 | trim_comparator | 5,985 | 6,000 | input pair D A B B A D in a guard ring with tap columns; second-stage loads as one snake each |
 | pgood | 3,659 | 4,000 | the comparator pairs side by side in two bands |
 | startup | 2,173 | 4,000 | one row |
