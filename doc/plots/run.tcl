@@ -49,13 +49,13 @@ foreach corner $corners {
     lappend code "'[data $folder $corner vref_by_code.dat]' using 1:(\$2*1000) with lines lw 2 lc rgb '[dict get $colours $corner]' title '$corner'"
 }
 plot vref_temperature "
-set title 'VREF after trim against temperature (schematic, core extracted, $commit)'
+set title 'VREF after trim against temperature (extracted, $commit)'
 set xlabel 'temperature (C)'
 set ylabel 'VREF (mV)'
 set key bottom right
 plot [join $temperature {, }]"
 plot trim_law "
-set title 'VREF against trim code at 27 C (schematic, core extracted, $commit)'
+set title 'VREF against trim code at 27 C (extracted, $commit)'
 set xlabel 'TRIM code'
 set ylabel 'VREF (mV)'
 set xrange \[0:63\]
@@ -69,7 +69,7 @@ foreach corner $corners {
     lappend psrr "'[data $folder $corner psrr_curve.dat]' using 1:2 with lines lw 2 lc rgb '[dict get $colours $corner]' title '$corner'"
 }
 plot psrr_frequency "
-set title 'PSRR, VDD to VREF, code 32 (schematic, core extracted, $commit)'
+set title 'PSRR, VDD to VREF, code 32 (extracted, $commit)'
 set xlabel 'frequency (Hz)'
 set ylabel 'PSRR (dB)'
 set logscale x
@@ -81,7 +81,7 @@ plot [join $psrr {, }]"
 set folder [run startup tt --at ramp=10u]
 set curve [data $folder tt_ramp_10u startup_curve.dat]
 plot startup "
-set title 'Start-up from a 10 us VDD ramp, tt (schematic, core extracted, $commit)'
+set title 'Start-up from a 10 us VDD ramp, tt (extracted, $commit)'
 set xlabel 'time (us)'
 set ylabel 'voltage (V)'
 set key center right
