@@ -87,10 +87,10 @@ xta m0 m1 m2 m3 m4 m5 m6 m7 tree_a trim3 trim3_b trim4 trim4_b trim5 trim5_b vre
 * The loop sees tap B minus tap A, a small difference of two large tap signals, and the pair's
 * gate capacitance (about 3.8 pF a side) makes that difference lag by some 25 degrees near
 * crossover. About 18 kohm in series with sense A, 12 kohm more than the R1 that tap B has in its
-* lower leg, delays the A tap a little, which turns into phase lead of the difference: with the
-* lower compensation resistor, about 3 degrees of margin at every corner. More would cost PSRR at
-* 1 kHz, and during start-up the lag reads as VREF too high, so VREF dips after the kick ends and
-* PGOOD rises earlier against it.
+* lower leg, delays the A tap a little, which turns into phase lead of the difference: 5 to 7
+* degrees of margin on top of the lead capacitor on sense_b in bgr_core. More would cost PSRR at
+* 1 kHz (this costs 0.1 to 0.3 dB), and during start-up the lag reads as VREF too high, so VREF
+* dips after the kick ends and PGOOD rises earlier against it.
 xlead tree_a sense_a vss sky130_fd_pr__res_high_po w=1.41 l=73.1
 
 * section B
