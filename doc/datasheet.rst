@@ -310,9 +310,9 @@ budget. The top that places them is not drawn yet.
 Curves
 ------
 
-Made by ``make plots`` (doc/plots/run.tcl, at commit d7061cf) from the trim, psrr and startup
-benches through signoff; each names its commit in its title. Schematic with the
-core extracted.
+Made by ``make plots`` (doc/plots/run.tcl, at commit 1e3968b) from the trim, psrr and
+startup benches through signoff; each names its commit in its title. Extracted,
+every block.
 
 .. image:: plots/vref_temperature.png
    :width: 600
