@@ -209,7 +209,7 @@ are over the three corners, and typical is tt.
      - us
      - extracted
    * - largest VREF error while PGOOD is high
-     - 10 us to 1 ms ramps
+     - 10 us to 1 ms ramps, tt, ss_cold and ff_hot
      - 
      - 
      - 10.6
@@ -223,12 +223,17 @@ are over the three corners, and typical is tt.
      - uV rms
      - extracted
    * - model against the transistors
-     - -40 to 125 C, codes 0, 32, 63
+     - -40 to 125 C, codes 0, 32, 63, parameters fitted in the same run, as in
+       model/parts.svh (written at commit 8f89dbf)
      - 
      - 0.25
      - 0.30
      - mV
      - model
+
+With fast transistors at 1.62 V and -40 C, PGOOD can rise on a 10 us VDD ramp
+while VREF is still more than 15 % low: 18.1 % with low passives and 19.2 % with
+typical ones (extracted, startup bench, signoff sim at commit d28ecb7).
 
 Production trim
 ---------------

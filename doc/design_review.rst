@@ -369,3 +369,8 @@ Faults found in design
        the loop crossed at 141 kHz.
      - Cc 1.65 pF, made stable by 0.5 pF from VREF to sense_b.
      - ``psrr_1khz_slow_hot``, 30 samples
+   * - PGOOD's early-rise figure held only at the locked corners, the crossings
+       count came from a core-only extraction, and model/parts.svh predated the
+       drawn amplifier.
+     - Conditions named; parts regenerated.
+     - startup bench at ff, 1.62 V, -40 C; ``make model-parts``

@@ -148,8 +148,10 @@ a seventh decision with half a step added to VREF, so it returns the nearest cod
 whole circuit at 27 C with trim_search in Icarus through d_cosim (search bench, same CI
 run) it finds codes 32, 46 and 15 at tt, ss_cold and ff_hot, 0.15 to 0.37 mV from
 1.200 V, in about 95 us. The model (model/ramflat.sv) is fitted per corner from block
-simulations by the model bench and lies within 0.31 mV of the whole circuit from -40 to
-125 C at codes 0, 32 and 63. The hardened logic (14 flip-flops, 784 um2 of cells) leaks
+simulations by the model bench, and with the parameters fitted in the same run it lies
+within 0.31 mV of the whole circuit from -40 to 125 C at codes 0, 32 and 63.
+model/parts.svh holds such a fit for tt, ss_cold and ff_hot, written by `make model-parts`
+on the blocks of commit 8f89dbf. The hardened logic (14 flip-flops, 784 um2 of cells) leaks
 1.13 uW at ff, 100 C, 1.95 V by the flow's power report, during a search only.
 
 ### Crossings
@@ -158,14 +160,20 @@ simulations by the model bench and lies within 0.31 mV of the whole circuit from
 ones: ss at 1.62 V and 125 C, ff at 1.62 V at -40 and 125 C, tt at 1.98 V and -40 C, ss
 transistors with passives low and ff with passives high, sf and fs at 1.62 V at both
 temperature ends, and the loop at ss_cold with TRIM 0, 32 and 63. Its table is
-doc/crossings.rst, from commit ce124ab with the core extracted: 194 of 226 rows are met.
-The 32 misses are the sheet-skew rows at every crossing, and the TC after trim at sf
-(13.8 ppm/C against the 12 ppm/C that tc_typical sets at tt; tc_corners allows 25). The
-kit's sf models lower the pnp's current gain, the trim corrects the 2.5 mV that this moves
-VREF with code 34, and each code away from 32 tilts the TC. The
-first run found PGOOD high with VREF at 0 V on a slow ramp with slow pfets at 125 C, and
-53.4 degrees of phase margin at ss with low passives. Both were mended (doc/design_notes.rst),
-and the first is kept as the row pgood_early_ramp_hot.
+doc/crossings.rst, made at commit ce124ab with bgr_core extracted and every other block
+on its schematic. In that run 194 of 226 rows are met. The 32 misses are the sheet-skew
+rows at every crossing, and the TC after trim at sf (13.8 ppm/C against the 12 ppm/C that
+tc_typical sets at tt; tc_corners allows 25). The kit's sf models lower the pnp's current
+gain, the trim corrects the 2.5 mV that this moves VREF with code 34, and each code away
+from 32 tilts the TC. The first run found PGOOD high with VREF at 0 V on a slow ramp with
+slow pfets at 125 C, and 53.4 degrees of phase margin at ss with low passives. Both were
+mended (doc/design_notes.rst), and the first is kept as the row pgood_early_ramp_hot.
+
+With every block extracted, pgood_early_ramp is also missed at ff, 1.62 V, -40 C: on the
+10 us ramp PGOOD rises while VREF is still 18.1 % low with low passives and 19.2 % low
+with typical ones, against the row's 15 % (startup bench, signoff sim at commit d28ecb7).
+psrr_1khz was missed with slow transistors and high-sheet passives at 125 C and code 63
+(44.97 dB); the loop was mended, and that case is kept as the row psrr_1khz_slow_hot.
 
 ## Ports
 
