@@ -94,7 +94,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone at commit 19937c1 (``signoff run
+The figures come from ``.ci/run`` on a clean clone at commit 48ef5bf (``signoff run
 signoff/ramflat.toml``), with every block extracted from its layout, over tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Minimum and maximum
 are over the three corners, and typical is tt.
@@ -120,8 +120,8 @@ are over the three corners, and typical is tt.
    * - VREF after production trim, error
      - 27 C, 30 seeds a corner
      - 
-     - 0.54 (tt worst)
-     - 1.51
+     - 0.70 (tt worst)
+     - 1.23
      - mV
      - extracted
    * - VREF after built-in search, error
@@ -133,9 +133,9 @@ are over the three corners, and typical is tt.
      - extracted, logic in Icarus
    * - untrimmed spread, mean ± 3 sigma
      - 27 C, 30 seeds
-     - -29.3
-     - -10.7 to 11.0 (tt)
-     - 39.4
+     - -27.7
+     - -9.0 to 10.2 (tt)
+     - 38.5
      - mV
      - extracted
    * - trim step
@@ -156,7 +156,7 @@ are over the three corners, and typical is tt.
      - tt
      - 
      - 
-     - 22.4
+     - 29.8
      - ppm/C
      - extracted
    * - PSRR at DC
@@ -168,8 +168,15 @@ are over the three corners, and typical is tt.
      - extracted
    * - PSRR at 1 kHz
      - code 32
-     - 47.7
-     - 48.8
+     - 50.0
+     - 51.2
+     - 
+     - dB
+     - extracted
+   * - PSRR at 1 kHz, slow and hot
+     - code 63, ss with passives high, 125 C, 1.98 V, 30 seeds
+     - 47.1
+     - 
      - 
      - dB
      - extracted
@@ -196,23 +203,23 @@ are over the three corners, and typical is tt.
      - extracted
    * - loop phase margin
      - 10 pF load
-     - 63.5
-     - 63.5
+     - 67.4
+     - 67.9
      - 
      - deg
      - extracted
    * - start-up settling to 1 %
      - 10 us VDD ramp
      - 
-     - 11.3
-     - 13.3
+     - 11.2
+     - 13.1
      - us
      - extracted
    * - largest VREF error while PGOOD is high
      - 10 us to 1 ms ramps, tt, ss_cold and ff_hot
      - 
      - 
-     - 10.6
+     - 10.1
      - %
      - extracted
    * - noise, 0.1 to 10 Hz
@@ -278,13 +285,13 @@ at the slow corner and 1.13 uW at ff, 100 C, 1.95 V (the flow's power report,
      - VREF error
    * - tt
      - 32
-     - 0.30 mV
+     - 0.39 mV
    * - ss_cold
      - 46
-     - 0.37 mV
+     - 0.46 mV
    * - ff_hot
      - 15
-     - 0.15 mV
+     - 0.06 mV
 
 The same error holds with SEARCH raised before EN and with a 5 us low pulse on EN
 during a search, which restarts it (search bench, same run).

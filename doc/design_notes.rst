@@ -379,6 +379,16 @@ as the row ``psrr_1khz_slow_hot``. The faster loop raises the PGOOD error of
 the 10 us ramp at ff, 1.62 V, -40 C from 15.6 to 18.1 % with low passives and
 from 18.5 to 19.2 % with typical ones (no row holds there).
 
+**The mismatch samples drew a new population.** The trim and model decks carry
+no capacitors, so every figure without mismatch is unchanged, but the lead MIM
+sits among bgr_core's devices in the extraction and takes a mismatch draw of its
+own, so with the same seeds every device after it draws differently. The worst
+TC after trim over the 30 samples at tt moved from 22.4 to 29.8 ppm/C (stretch
+row ``tc_mismatch``, .ci/run at 48ef5bf), and the untrimmed spread from -29.3 to
+39.4 mV to -27.7 to 38.5 mV. Deleting the MIM from the DC netlist of that worst
+sample, where it is an open circuit, moves the same seed from 29.8 to 27.6 ppm/C,
+so the figures move with the draws alone.
+
 The same run gave 13.8 ppm/C after trim at sf (7.7 at fs), against 2.4 to
 4.3 ppm/C at tt, ss and ff. The limit there is the 25 ppm/C of tc_corners,
 and the 12 ppm/C of tc_typical binds at tt only. The kit's sf corner sets the

@@ -44,7 +44,7 @@ macro has no GDS or LEF of its own, and its sign-off (ramflat_macro) stands in
 
 ## Results
 
-The whole-circuit figures come from `.ci/run` on a clean clone at commit 19937c1
+The whole-circuit figures come from `.ci/run` on a clean clone at commit 48ef5bf
 (`signoff run signoff/ramflat.toml`). In that run every leaf block is extracted from its
 layout (capacitance only, made by `make layout`), and estimated wire loads stand only for
 the wiring between blocks, with the kit's continuous models in ngspice. signoff labels
@@ -57,19 +57,19 @@ tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) an
 | function_typical, VREF at code 32 | 1.152 to 1.248 V | 1.2004 V | | met |
 | function_corners | 1.152 to 1.248 V | 1.2004 V | 1.2406 V (ff_hot) | met |
 | pgood_on | at least 0.9 VDD | 1.00 VDD | 1.00 VDD | met |
-| pgood_off | within ±0.1 VDD | -1.0e-7 VDD | -1.0e-7 VDD (tt) | met |
-| untrimmed_spread, mean ± 3 sigma | within ±48 mV | -10.7 to 11.0 mV | -29.3 to 39.4 mV (ss_cold, ff_hot) | met |
-| trimmed_error | at most 2 mV | 0.54 mV | 1.51 mV (ff_hot) | met |
+| pgood_off | within ±0.1 VDD | -1.5e-8 VDD | 1.7e-5 VDD (ss_cold) | met |
+| untrimmed_spread, mean ± 3 sigma | within ±48 mV | -9.0 to 10.2 mV | -27.7 to 38.5 mV (ss_cold, ff_hot) | met |
+| trimmed_error | at most 2 mV | 0.70 mV | 1.23 mV (ss_cold) | met |
 | trim_monotonic, smallest step | above 0 mV | 1.45 mV | 1.34 mV (ss_cold) | met |
 | tc_typical | at most 12 ppm/C | 2.6 ppm/C | | met |
 | tc_corners | at most 25 ppm/C | 2.6 ppm/C | 8.6 ppm/C (ss_cold) | met |
-| tc_mismatch (stretch) | at most 30 ppm/C | 22.4 ppm/C | | met |
+| tc_mismatch (stretch) | at most 30 ppm/C | 29.8 ppm/C | | met |
 | psrr_dc | at least 45 dB | 80.7 dB | 70.9 dB (ff_hot) | met |
-| psrr_1khz | at least 45 dB | 48.8 dB | 47.7 dB (ss_cold) | met |
+| psrr_1khz | at least 45 dB | 51.2 dB | 50.0 dB (ss_cold) | met |
 | supply_current | at most 40 uA | 29.6 uA | | met |
 | disabled_current, SEARCH low and high | at most 100 nA | 0.38 nA | 6.6 nA (ff_hot) | met |
-| phase_margin | at least 55 deg | 63.5 deg | 63.5 deg (tt) | met |
-| startup_settle, 10 us ramp | at most 20 us | 11.3 us | 13.3 us (ss_cold) | met |
+| phase_margin | at least 55 deg | 67.9 deg | 67.4 deg (ff_hot) | met |
+| startup_settle, 10 us ramp | at most 20 us | 11.2 us | 13.1 us (ss_cold) | met |
 | startup_no_stall, 10 us to 1 ms ramps | at most 1 % | 0.0002 % | 0.0003 % (ss_cold) | met |
 | model_agreement (model against transistors) | at most 1 mV | 0.25 mV | 0.30 mV (ff_hot) | met |
 | search_trimmed_error, 27 C | at most 2 mV | 0.39 mV | 0.46 mV (ss_cold) | met |
@@ -89,8 +89,8 @@ area inside its budget. Its one row, worst of tt, ss_cold and ff_hot, labelled e
 |---|---|---|---|
 | bgr_core | VREF at code 32 | 1.152 to 1.248 V | 1.1865 to 1.2405 V |
 | trim_ladder | smallest trim step | above 0 mV | 1.34 mV (ss_cold) |
-| error_amp | phase margin | at least 55 deg | 64.7 deg (ff_hot) |
-| bias_mirror | PSRR at 1 kHz | at least 45 dB | 48.0 dB (ss_cold) |
+| error_amp | phase margin | at least 55 deg | 68.3 deg (ff_hot) |
+| bias_mirror | PSRR at 1 kHz | at least 45 dB | 50.4 dB (ss_cold) |
 | startup | no stall, 10 us and 1 ms ramps | at most 1 % | 0.00025 % (ss_cold) |
 | pgood | lower PGOOD level | at least 0.9 VDD | 1.00 VDD |
 | enable_buffer | supply current with EN low | at most 100 nA | 10.8 nA (ff_hot) |
@@ -105,11 +105,12 @@ the same run.
 | sheet_skew_untrimmed (tt only) | within ±48 mV | +90.7 and -65.2 mV | | out of reach, pending |
 | sheet_skew_trimmed (tt only) | at most 2 mV | 27.1 and 30.0 mV | | out of reach, pending |
 | sheet_skew_tc (tt only) | at most 25 ppm/C | 85.4 and 110.9 ppm/C | | out of reach, pending |
-| pgood_early_enable | at most 15 % | 6.7 % | 6.7 % (tt) | met |
-| pgood_early_ramp | at most 15 % | 10.6 % | 10.6 % (ff_hot, 10 us ramp) | met |
-| pgood_early_ramp_hot, 1 ms ramp (ss_cold at 125 C only) | at most 15 % | | 0.13 % | met |
+| pgood_early_enable | at most 15 % | 7.2 % | 7.2 % (tt) | met |
+| pgood_early_ramp | at most 15 % | 10.1 % | 10.1 % (tt, 10 us ramp) | met |
+| pgood_early_ramp_hot, 1 ms ramp (ss_cold at 125 C only) | at most 15 % | | 0.10 % | met |
 | startup_with_offset, ±1 mV (ss_cold only) | at most 1 % | | 0.0003 % | met |
-| phase_margin_inner | at least 55 deg | 60.7 deg | 60.0 deg (ss_cold) | met |
+| phase_margin_inner | at least 55 deg | 60.0 deg | 60.0 deg (tt) | met |
+| psrr_1khz_slow_hot, code 63 at 125 C and 1.98 V (ss_cold only), 30 seeds | at least 45 dB | | 47.1 dB | met |
 | search_before_enable, 27 C | at most 2 mV | 0.39 mV | 0.46 mV (ss_cold) | met |
 | search_enable_pulse, 27 C | at most 2 mV | 0.39 mV | 0.46 mV (ss_cold) | met |
 
@@ -146,10 +147,10 @@ logic's reset once the rail is up and PGOOD has been high for a CLK period, and 
 ladder to the search. trim_search sets one bit a 10 us CLK period from the MSB, then makes
 a seventh decision with half a step added to VREF, so it returns the nearest code. On the
 whole circuit at 27 C with trim_search in Icarus through d_cosim (search bench, same CI
-run) it finds codes 32, 46 and 15 at tt, ss_cold and ff_hot, 0.15 to 0.37 mV from
+run) it finds codes 32, 46 and 15 at tt, ss_cold and ff_hot, 0.06 to 0.46 mV from
 1.200 V, in about 95 us. The model (model/ramflat.sv) is fitted per corner from block
 simulations by the model bench, and with the parameters fitted in the same run it lies
-within 0.31 mV of the whole circuit from -40 to 125 C at codes 0, 32 and 63.
+within 0.30 mV of the whole circuit from -40 to 125 C at codes 0, 32 and 63.
 model/parts.svh holds such a fit for tt, ss_cold and ff_hot, written by `make model-parts`
 on the blocks of commit 8f89dbf. The hardened logic (14 flip-flops, 784 um2 of cells) leaks
 1.13 uW at ff, 100 C, 1.95 V by the flow's power report, during a search only.
@@ -217,8 +218,7 @@ runs the whole circuit on six ngspice processes and the block configurations
 beside it, one process each and the two search blocks first, so that no more
 than eight run at once. Every configuration runs, the logs are printed, and the
 target fails at the end if any configuration failed. `.ci/run` on a clean clone
-took 1,187 s at commit 19937c1 (1,168 s of it the whole circuit) and 801 s at
-commit c52d66c (782 s), with the same circuits and benches.
+took 927 s at commit 48ef5bf, 907 s of it the whole circuit.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints.
 
