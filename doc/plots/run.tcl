@@ -52,7 +52,7 @@ plot vref_temperature "
 set title 'VREF after trim against temperature (extracted, $commit)'
 set xlabel 'temperature (C)'
 set ylabel 'VREF (mV)'
-set key bottom right
+set key bottom left
 plot [join $temperature {, }]"
 plot trim_law "
 set title 'VREF against trim code at 27 C (extracted, $commit)'
