@@ -121,7 +121,7 @@ xq2_24 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * The loop sees tap B minus tap A, and the pair's gate capacitance makes that small
 * difference lag by about 22 degrees at the crossover of the fastest corner. 0.5 pF from
 * VREF to sense_b puts a zero near that pole, so Cc can be small enough for 45 dB of supply
-* rejection at 1 kHz with slow transistors at 125 C. The plate sits on sense_b, the metal3
+* rejection at 1 kHz with slow transistors at 125 C. The top plate sits on sense_b, the metal3
 * bottom plate on VREF, so sense_b takes no bottom-plate parasitic.
 xlead sense_b vref sky130_fd_pr__cap_mim_m3_1 w=13.5 l=19
 

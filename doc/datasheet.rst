@@ -322,7 +322,7 @@ budget. The top that places them is not drawn yet.
 Curves
 ------
 
-Made by ``make plots`` (doc/plots/run.tcl, at commit 1e3968b) from the trim, psrr and
+Made by ``make plots`` (doc/plots/run.tcl, at commit 3ef236a) from the trim, psrr and
 startup benches through signoff; each names its commit in its title. Extracted,
 every block.
 

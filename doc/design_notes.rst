@@ -360,35 +360,6 @@ at the three locked corners. The price is psrr_1khz at ss_cold, 49.2 to
 48.2 dB, and a unity gain of 0.21 MHz at ss_cold, below the 0.25 MHz aimed for
 in the plan. phase_margin_inner is lowest at ss_cold, 58.2 degrees.
 
-**Supply rejection short with slow transistors at 125 C.** With slow
-transistors, high-sheet passives, 125 C, 1.98 V and code 63, PSRR at 1 kHz read
-44.97 dB. Above the loop's dominant pole VREF follows VDD one for one, so the
-rejection at 1 kHz is the regulation loop's gain there, and that loop crossed at
-141 kHz. The input pair's gm/Id falls from 27.7 to 17.7 per volt between -40 and
-125 C, while its tail, a copy of the core current, rises only 1.3 times. Cc could
-not simply shrink, because the taps' lag behind the pair's gate capacitance
-cost 22 degrees at the fastest crossover (ss, passives low, -40 C, 57.2 degrees).
-A 0.5 pF MIM from VREF to sense_b in bgr_core puts a zero near that lag, so Cc
-went from 2.2 to 1.65 pF and Rz from 43.7 to 37.6 kOhm. On the extracted blocks
-(signoff sim at commit d28ecb7) the case reads 47.33 dB, 47.13 dB at the worst
-of its 30 samples, and the two loops keep at least 62.8 and 59.1 degrees over
-the locked corners and six crossings. A stronger bias degeneration, a larger
-Rz, a shorter M_core and more tail current were tried on copies first, and none
-cleared both the rejection and the margin at the fast corner. The case is kept
-as the row ``psrr_1khz_slow_hot``. The faster loop raises the PGOOD error of
-the 10 us ramp at ff, 1.62 V, -40 C from 15.6 to 18.1 % with low passives and
-from 18.5 to 19.2 % with typical ones (no row holds there).
-
-**The mismatch samples drew a new population.** The trim and model decks carry
-no capacitors, so every figure without mismatch is unchanged, but the lead MIM
-sits among bgr_core's devices in the extraction and takes a mismatch draw of its
-own, so with the same seeds every device after it draws differently. The worst
-TC after trim over the 30 samples at tt moved from 22.4 to 29.8 ppm/C (stretch
-row ``tc_mismatch``, .ci/run at 48ef5bf), and the untrimmed spread from -29.3 to
-39.4 mV to -27.7 to 38.5 mV. Deleting the MIM from the DC netlist of that worst
-sample, where it is an open circuit, moves the same seed from 29.8 to 27.6 ppm/C,
-so the figures move with the draws alone.
-
 The same run gave 13.8 ppm/C after trim at sf (7.7 at fs), against 2.4 to
 4.3 ppm/C at tt, ss and ff. The limit there is the 25 ppm/C of tc_corners,
 and the 12 ppm/C of tc_typical binds at tt only. The kit's sf corner sets the
@@ -431,6 +402,36 @@ where its temperature sweep met a singular matrix at a pnp emitter with KLU.
 The second run, at commit ce124ab, completed there. That run gives the table
 in doc/crossings.rst: every row that the crossings miss is a sheet-skew row or
 the TC at sf.
+
+**Supply rejection short with slow transistors at 125 C.** With slow
+transistors, high-sheet passives, 125 C, 1.98 V and code 63, PSRR at 1 kHz read
+44.97 dB. Above the loop's dominant pole VREF follows VDD one for one, so the
+rejection at 1 kHz is the regulation loop's gain there, and that loop crossed at
+141 kHz. The input pair's gm/Id falls from 27.7 to 17.7 per volt between -40 and
+125 C, while its tail, a copy of the core current, rises only 1.3 times. Cc could
+not simply shrink, because the taps' lag behind the pair's gate capacitance
+cost 22 degrees at the fastest crossover (ss, passives low, -40 C, 57.2 degrees).
+A 0.5 pF MIM from VREF to sense_b in bgr_core puts a zero near that lag, so Cc
+went from 2.2 to 1.65 pF and Rz from 43.7 to 37.6 kOhm. On the extracted blocks
+(signoff sim at commit d28ecb7) the case reads 47.33 dB, 47.13 dB at the worst
+of its 30 samples, and the two loops keep at least 62.8 and 59.1 degrees over
+the locked corners and six crossings. A stronger bias degeneration, a larger
+Rz, a shorter M_core and more tail current were tried on copies first, and none
+cleared both the rejection and the margin at the fast corner. The case is kept
+as the row ``psrr_1khz_slow_hot``. The faster loop raises the PGOOD error of
+the 10 us ramp at ff, 1.62 V, -40 C from 15.6 to 18.1 % with low passives and
+from 18.5 to 19.2 % with typical ones (no row holds there).
+
+**The mismatch samples drew a new population.** The trim and model decks are DC
+analyses, where a capacitor is open, so every figure without mismatch is
+unchanged, but the lead MIM
+sits among bgr_core's devices in the extraction and takes a mismatch draw of its
+own, so with the same seeds every device after it draws differently. The worst
+TC after trim over the 30 samples at tt moved from 22.4 to 29.8 ppm/C (stretch
+row ``tc_mismatch``, .ci/run at 48ef5bf), and the untrimmed spread from -29.3 to
+39.4 mV to -27.7 to 38.5 mV. Deleting the MIM from the DC netlist of that worst
+sample, where it is an open circuit, moves the same seed from 29.8 to 27.6 ppm/C,
+so the figures move with the draws alone.
 
 Model and built-in search
 -------------------------

@@ -350,7 +350,7 @@ foreach net {ea e2} x [list $q1_x $bus_right] y [list $q1_y $bus_top] {
 # reaches vref through the generator's metal4 strip and a metal3 run along the top
 # edge; its top plate drops through a via stack under the plate to a metal3 run in
 # the channel, above the Q1 riser, and down to the B gate track. Both runs keep
-# 1.34 um clear of the plate (capm.11), and metal4 stays on the MIM.
+# 1.34 um clear of the plate (capm.11), and metal4 reaches no further than their via stacks.
 set lead_w 13.5
 set lead_l 19
 set lead_x [expr {[column leg [expr {$count(leg) - 1}]] + 1.9}]
