@@ -12,16 +12,10 @@ imain 0 vref dc 0 ac 0
 vinner drain vref dc 0 ac 0
 iinner 0 drain dc 0 ac 0
 
-* pin drives, code given by the row's trim parameter
-.param code=32
+* pin drives, code given by the row's code parameter
 vdd vdd 0 dc {vdd}
 ven en_drive 0 dc {vdd}
-vtrim0 trim0_drive 0 dc {vdd * (floor(code / 1) - 2 * floor(code / 2))}
-vtrim1 trim1_drive 0 dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vtrim2 trim2_drive 0 dc {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vtrim3 trim3_drive 0 dc {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vtrim4 trim4_drive 0 dc {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vtrim5 trim5_drive 0 dc {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+.include trim_code.spice
 .include pins.spice
 
 .control
